@@ -22,7 +22,7 @@ rsource source vin 50
 * loops through z and o stay out of the X loop's gain.
 xbias_open ib_ddcc_o ib_ota_o ib_bp_o ib_lp_o ib_hp_o ib_vcm_o vdd 0 bias
 xcore_open vin_o y2_o y3_o x_o xs_o z_o o_o vcm_rc_o ib_ddcc_o ib_ota_o vdd 0 ddccta
-xr1_open x_o vcm_buf_o 0 sky130_fd_pr__res_high_po_0p35 l=24.16
+xr1_open x_o vcm_buf_o 0 sky130_fd_pr__res_high_po_0p35 l=13.3
 xbank1_open z_o 0 vdd 0 0 vdd vdd 0 0 cap_bank
 xbank2_open o_o 0 vdd 0 0 vdd vdd 0 0 cap_bank
 xfvcm_open vcm vcm_buf_o ib_vcm_o vdd 0 follower

@@ -37,8 +37,8 @@ READ_CORRELATION = FIRST_EDGE + 9 * CLOCK_PERIOD - 0.1
 # lags by its GBW ratio, the core's X loop lags the BP node at its peak,
 # and half a code step is added so that the one-sided search lands centred.
 FOLLOWER_LAG_RAD = 0.0316
-CORE_LAG_RAD = 0.034
-HALF_STEP_RAD = 0.0057
+CORE_LAG_RAD = -0.0012
+HALF_STEP_RAD = 0.0072
 PHASE_TARGET = -(FOLLOWER_LAG_RAD + CORE_LAG_RAD + HALF_STEP_RAD)
 
 BITS = 7

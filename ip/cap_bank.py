@@ -10,8 +10,8 @@ from pathlib import Path
 # ----------------------------------------------------------------------
 # targets
 # ----------------------------------------------------------------------
-C_TARGET = 3.98e-12          # total node C at typical f0 (40 uS, 25 kOhm, C1 = C2)
-C_OUTSIDE = 0.15e-12         # ddccta output, follower input and wiring, not in this bank
+C_TARGET = 6.45e-12          # total node C at typical f0 (60 uS, 14.2 kOhm, C1 = C2)
+C_OUTSIDE = 0.45e-12         # ddccta output, follower input, lead MIMs and wiring
 RES_HIGH = 1.14
 RES_LOW = 0.85
 MARGIN = 1.05

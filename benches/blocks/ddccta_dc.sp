@@ -26,7 +26,7 @@ ry3    sy3    y3     1k
 rxs    sxs    xsopen 1k
 
 * X load: R1 to a 0.9 V return through 100 Ohm
-xr1    x      xm     vss    sky130_fd_pr__res_high_po_0p35 l=24.2
+xr1    x      xm     vss    sky130_fd_pr__res_high_po_0p35 l=13.3
 vix    xm     xr     0
 rret   xr     vret   100
 vret   vret   0      0.9

@@ -16,15 +16,15 @@ vin    sin    0      dc 0.9 ac 1
 rin    sin    vin    1k
 
 * R1 to a quiet 0.9 V return, hp follower gate and wiring on x
-xr1    x      xm     vss    sky130_fd_pr__res_high_po_0p35 l=24.16
+xr1    x      xm     vss    sky130_fd_pr__res_high_po_0p35 l=13.3
 vret   xm     0      0.9
 cx     x      0      20f   $ hp follower gate
 cxw    x      0      30f   $ estimated wiring of x
 
 * C1 and C2 as bench capacitors with their follower gates
-cz     z      0      4p
+cz     z      0      6.5p
 cgz    z      0      20f   $ bp follower gate
-co     o      0      4p
+co     o      0      6.5p
 cgo    o      0      20f   $ lp follower gate
 
 * OTA reference through 2 MOhm and 10 pF, as the mid-rail filter

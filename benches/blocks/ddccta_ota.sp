@@ -19,7 +19,7 @@ vy     sy     0      0.9
 ry1    sy     y1     1k
 ry2    sy     y2     1k
 ry3    sy     y3     1k
-xr1    x      xm     vss    sky130_fd_pr__res_high_po_0p35 l=24.2
+xr1    x      xm     vss    sky130_fd_pr__res_high_po_0p35 l=13.3
 rret   xm     vret   100
 vret   vret   0      0.9
 cx     x      0      20f   $ hp follower gate

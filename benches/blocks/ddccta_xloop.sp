@@ -22,7 +22,7 @@ ry2    sy     y2     1k
 ry3    sy     y3     1k
 
 * X load as at the top level: R1, hp follower gate, estimated wire load
-xr1    x      xm     vss    sky130_fd_pr__res_high_po_0p35 l=24.2
+xr1    x      xm     vss    sky130_fd_pr__res_high_po_0p35 l=13.3
 rret   xm     vret   100
 vret   vret   0      0.9
 cx     x      0      20f   $ hp follower gate
@@ -30,11 +30,11 @@ cxw    x      0      50f   $ estimated wiring of x, R1 and xs
 cxs    x      0      45f   $ xs gate that the break removes from x, 43 fF simulated
 
 * Z and O as at the top level, DC held through 100 kOhm
-cz     z      0      4p
+cz     z      0      6.5p
 cgz    z      0      20f   $ bp follower gate
 rz     z      zh     100k
 vzh    zh     0      0.9
-co     o      0      4p
+co     o      0      6.5p
 cgo    o      0      20f   $ lp follower gate
 ro     o      oh     100k
 voh    oh     0      0.9
