@@ -2,7 +2,8 @@
 # Makefile -- benches, tests and sign-off of the trimmed biquad
 # ----------------------------------------------------------------------
 CONFIG   := signoff/biquad.toml
-CROSSING := ss_lowres ff_cold
+CONFIGS  := signoff/biquad.toml signoff/crossing.toml
+CROSSING := ss_lowres ff_cold ff_hot_lowv
 BLOCKS   := ddccta_dc ddccta_ota ddccta_xloop ddccta_noise bias_dc bias_startup follower_ac follower_tran follower_noise cap_bank_ac
 WHOLE    := trim thd stability startup noise
 RECORDS  := doc/records
@@ -13,9 +14,9 @@ RECORDS  := doc/records
 trim:
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
-# whole sign-off, as CI runs it
+# whole sign-off of every configuration, as CI runs it
 test: pytest views logic
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pytest:
 	python3 -m pytest -q tests

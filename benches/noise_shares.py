@@ -11,7 +11,6 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
 
 TOTAL = "onoise_total"
 LINE = re.compile(r"^(onoise_total\S*) = (\S+)$")
@@ -20,7 +19,7 @@ LINE = re.compile(r"^(onoise_total\S*) = (\S+)$")
 def read_contributions(path):
     path = pathlib.Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
+        raise measure.MeasureError(f"{path}: no such file")
     values = {}
     for line in path.read_text().splitlines():
         line = line.strip()
@@ -28,13 +27,13 @@ def read_contributions(path):
             continue
         match = LINE.match(line)
         if not match:
-            raise MeasureError(f"{path}: unreadable line '{line}'")
+            raise measure.MeasureError(f"{path}: unreadable line '{line}'")
         try:
             values[match.group(1)] = float(match.group(2))
         except ValueError:
-            raise MeasureError(f"{path}: unreadable value in '{line}'") from None
+            raise measure.MeasureError(f"{path}: unreadable value in '{line}'") from None
     if TOTAL not in values:
-        raise MeasureError(f"{path}: no {TOTAL}")
+        raise measure.MeasureError(f"{path}: no {TOTAL}")
     return values
 
 
@@ -59,7 +58,7 @@ def block_shares(values, top="xdut"):
     total = values[TOTAL]
     summed = math.sqrt(sum(shares.values()))
     if not math.isclose(summed, total, rel_tol=0.02):
-        raise MeasureError(f"block shares add to {summed:.4g}, total is {total:.4g}")
+        raise measure.MeasureError(f"block shares add to {summed:.4g}, total is {total:.4g}")
     return {name: math.sqrt(power) for name, power in shares.items()}
 
 

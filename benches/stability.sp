@@ -4,10 +4,14 @@ loop stability of the biquad
 * ----------------------------------------------------------------------
 .include $ROOT/ip/biquad.sp
 .include $ROOT/benches/dut.sp
+.include $ROOT/benches/tester_target.sp
 
 * supplies
 vdd  vdd  0 dc {vdd}
 vccd vccd 0 dc {vccd}
+
+* corner temperature, read back by the search
+btemper temper 0 v = temper
 
 * source through 50 Ohm, with a 50 mV step for the transient
 vsource source 0 dc 0.9 ac 1 pulse(0.9 0.95 2u 10n 10n 20u 40u)
@@ -16,15 +20,17 @@ rsource source vin 50
 * ----------------------------------------------------------------------
 * Copy of the top level with the X loop opened at xs
 * ----------------------------------------------------------------------
-* The copy repeats ip/biquad.sp at code 50 with xs taken apart from x.
+* The copy repeats ip/biquad.sp with xs taken apart from x, and its banks
+* take the code from the DUT's code pins. Only switch gates load those
+* pins, so they sit at the code buffers' levels (0 or vccd).
 * 1 GH closes the loop at DC and a 1 F coupling injects the test signal.
 * y2 and y3 are held at AC ground the same way, so that the filter's own
 * loops through z and o stay out of the X loop's gain.
 xbias_open ib_ddcc_o ib_ota_o ib_bp_o ib_lp_o ib_hp_o ib_vcm_o vdd 0 bias
 xcore_open vin_o y2_o y3_o x_o xs_o z_o o_o vcm_rc_o ib_ddcc_o ib_ota_o vdd 0 ddccta
 xr1_open x_o vcm_buf_o 0 sky130_fd_pr__res_high_po_0p35 l=24.16
-xbank1_open z_o 0 vdd 0 0 vdd vdd 0 0 cap_bank
-xbank2_open o_o 0 vdd 0 0 vdd vdd 0 0 cap_bank
+xbank1_open z_o code0 code1 code2 code3 code4 code5 code6 0 cap_bank
+xbank2_open o_o code0 code1 code2 code3 code4 code5 code6 0 cap_bank
 xfvcm_open vcm vcm_buf_o ib_vcm_o vdd 0 follower
 xcvcm_open vcm_buf_o 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrref_open vcm vcm_rc_o 0 sky130_fd_pr__res_high_po_0p35 l=2009
@@ -51,6 +57,40 @@ lhold_y3 o_o y3_o 1g
 chold_y3 y3_o 0 1
 
 .control
+* corner conditions
+op
+let corner_vdd = v(vdd)
+let corner_vccd = v(vccd)
+let corner_temp = v(temper)
+set corner_vdd = $&corner_vdd
+set corner_vccd = $&corner_vccd
+set corner_temp = $&corner_temp
+
+* trim search at 27 C and 1.8 V, decided as the tester does
+alter vdd dc=1.8
+alter vccd dc=1.8
+option temp=27
+foreach bit 0 1 2 3 4 5 6
+  alter vbit$bit dc=0
+end
+set code = 0
+foreach bit 6 5 4 3 2 1 0
+  alter vbit$bit dc=1
+  ac lin 1 1.6e6 1.6e6
+  let phase = ph(v(bp) / v(vin))
+  if phase > phase_target
+    let code = $code + 2^$bit
+    set code = $&code
+  else
+    alter vbit$bit dc=0
+  end
+end
+echo "trimmed code: $code, held at $corner_vdd V and $corner_temp C"
+alter vdd dc=$corner_vdd
+alter vccd dc=$corner_vccd
+option temp=$corner_temp
+
+* margins and step at the corner
 save v(vin) v(z) v(o) v(x) v(lp) v(bp) v(hp) v(vcm) v(xdut.vcm_buf) v(x_o) v(xs_o)
 + v(xdut.z) v(xdut.o) v(xdut.x) v(xdut.hp_in)
 

@@ -33,13 +33,9 @@ STOP = FIRST_EDGE + 9 * CLOCK_PERIOD + 0.5
 READ_CODE = STOP - 0.1
 READ_CORRELATION = FIRST_EDGE + 9 * CLOCK_PERIOD - 0.1
 
-# Tester phase target, characterised on the typical part. The bp follower
-# lags by its GBW ratio, the core's X loop lags the BP node at its peak,
-# and half a code step is added so that the one-sided search lands centred.
-FOLLOWER_LAG_RAD = 0.0316
-CORE_LAG_RAD = 0.034
-HALF_STEP_RAD = 0.0057
-PHASE_TARGET = -(FOLLOWER_LAG_RAD + CORE_LAG_RAD + HALF_STEP_RAD)
+TARGET_FILE = ROOT / "benches" / "tester_target.sp"
+TARGET_TERMS = ("follower_lag_rad", "core_lag_rad", "half_step_rad")
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
 
 BITS = 7
 
@@ -49,6 +45,7 @@ trim search of the biquad
 .include {netlist}
 .include {root}/ip/biquad.sp
 .include {root}/benches/tester.sp
+.include {root}/benches/tester_target.sp
 
 * supplies
 vdd  vdd  0 dc {vdd}
@@ -73,7 +70,7 @@ rsense_vin vin sense_vin 500
 csense_vin sense_vin 0 5p
 rsense_bp bp sense_bp 500
 csense_bp sense_bp 0 5p
-xtester sense_vin sense_bp gate clear flag_analog tester_phase freq={freq} phase={phase} vcm={vcm} vhigh={vdd}
+xtester sense_vin sense_bp gate clear flag_analog tester_phase freq={freq} phase={{phase_target_rad}} vcm={vcm} vhigh={vdd}
 vgate gate 0 pulse(0 1 {gate_start}u 1n 1n {gate_width}u {period}u)
 vclear clear 0 pulse(0 1 {clear_start}u 1n 1n 0.2u {period}u)
 
@@ -150,6 +147,26 @@ def fail(message):
     sys.exit(1)
 
 
+def read_target(path=TARGET_FILE):
+    """Plain-number .param lines of the tester target, with every term present."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = PARAM.match(line.strip())
+        if not match or match.group(2).startswith("{"):
+            continue
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise measure.MeasureError(f"{path}: unreadable value in '{line.strip()}'") from None
+    missing = [name for name in TARGET_TERMS if name not in values]
+    if missing:
+        raise measure.MeasureError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
 def hold_lines(levels, vdd):
     return "\n".join(f"alter vhold{k} dc={vdd if on else 0}" for k, on in enumerate(levels))
 
@@ -172,7 +189,7 @@ def write_deck(run, env):
     msb_first = range(BITS - 1, -1, -1)
     text = DECK.format(
         header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
-        vdd=vdd, vcm=VCM, drive=DRIVE_PEAK, freq=FREQ, phase=PHASE_TARGET, half=vdd / 2,
+        vdd=vdd, vcm=VCM, drive=DRIVE_PEAK, freq=FREQ, half=vdd / 2,
         code_pins=" ".join(f"code{k}" for k in range(BITS)),
         gate_start=FIRST_EDGE + SETTLE, gate_width=WINDOW - 1e-3, period=CLOCK_PERIOD,
         clear_start=FIRST_EDGE + 0.05, first_edge=FIRST_EDGE, half_period=CLOCK_PERIOD / 2,
@@ -229,6 +246,11 @@ def main():
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
+    try:
+        target = read_target()
+    except measure.MeasureError as error:
+        fail(str(error))
+
     compile_logic(run)
     write_deck(run, env)
     result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, capture_output=True, text=True)
@@ -256,7 +278,7 @@ def main():
 
     print(f"trim code: {code}")
     print(f"bp phase at the trimmed peak: {peak_phase * 1e3:.1f} mrad, against "
-          f"{-(FOLLOWER_LAG_RAD + CORE_LAG_RAD) * 1e3:.1f} mrad in the tester target")
+          f"{-(target['follower_lag_rad'] + target['core_lag_rad']) * 1e3:.1f} mrad in the tester target")
     print(f"f0 at code 0 and code 127: {figures['ac_code0'][0] / 1e6:.4f} and "
           f"{figures['ac_code127'][0] / 1e6:.4f} MHz")
     print(f"f0_trim_mhz = {figures['ac_trim'][0] / 1e6:.5f}")

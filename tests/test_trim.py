@@ -1,13 +1,17 @@
 # ----------------------------------------------------------------------
-# test_trim.py -- log reading and signal checks of the trim bench
+# test_trim.py -- log reading, signal checks and target of the trim bench
 # ----------------------------------------------------------------------
 import pathlib
+import re
+import subprocess
 import sys
 
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import trim  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def test_echoed_known_answer():
@@ -32,3 +36,53 @@ def test_correlation_accepts_bp_at_unity():
 def test_correlation_without_signal_fails(values):
     with pytest.raises(SystemExit):
         trim.check_correlation(*values)
+
+
+# ----------------------------------------------------------------------
+# tester phase target
+# ----------------------------------------------------------------------
+TARGET_DECK = """tester target as ngspice reads it
+.include {path}
+vnone none 0 dc 0
+rnone none 0 1k
+.control
+op
+echo "target $&phase_target"
+.endc
+.end
+"""
+
+
+def ngspice_target(tmp_path, path):
+    (tmp_path / "target.sp").write_text(TARGET_DECK.format(path=path))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "target.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    match = re.search(r"^target (\S+)$", result.stdout, re.M)
+    assert match, result.stdout + result.stderr
+    return float(match.group(1))
+
+
+def test_target_known_answer():
+    values = trim.read_target(CASES / "tester_target.sp")
+    assert values == {"follower_lag_rad": 0.02, "core_lag_rad": 0.03, "half_step_rad": 0.004}
+
+
+@pytest.mark.parametrize("path", [CASES / "tester_target.sp", trim.TARGET_FILE])
+def test_decks_see_the_same_target(tmp_path, path):
+    values = trim.read_target(path)
+    assert ngspice_target(tmp_path, path) == pytest.approx(-sum(values.values()), rel=1e-6)
+
+
+@pytest.mark.parametrize("old, new", [("core_lag_rad ", "core_lag "),
+                                      ("= 0.03\n", "= 0.03x\n"),
+                                      ("= 0.02\n", "= {0.02}\n")])
+def test_target_missing_or_garbled_fails(tmp_path, old, new):
+    path = tmp_path / "target.sp"
+    text = (CASES / "tester_target.sp").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(trim.measure.MeasureError):
+        trim.read_target(path)
+    with pytest.raises(trim.measure.MeasureError):
+        trim.read_target(tmp_path / "absent.sp")
