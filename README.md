@@ -70,13 +70,30 @@ The trim search of the whole circuit at typical, with its figures:
     make
 
 The whole check, as CI runs it (unit tests, the logic testbench, then
-`signoff run signoff/biquad.toml`):
+`signoff run` on each configuration of CONFIGS in the Makefile):
 
     make test
 
+signoff/biquad.toml holds the locked specification at its three corners.
+signoff/crossing.toml holds the crossings of process against passives and
+supply (ss_lowres, ff_cold and ff_hot_lowv) with the rows that missed
+there. Both include the cells and benches of signoff/benches.toml.
+
+The noise, THD and stability decks find the corner's code themselves before
+their analysis. Each runs the tester's successive-approximation search as
+single-point .ac runs at 27 C and 1.8 V, then restores the corner's supply
+and temperature and prints the code that it holds. The tester's phase
+target is kept in benches/tester_target.sp, which the trim bench reads too.
+
+One bench at one corner, while working:
+
+    signoff sim signoff/biquad.toml noise --corner ss_cold --samples 0
+    tools/topsim stability ff_hot_lowv
+
 Longer runs are make targets whose output is recorded under doc/records:
-`make crossing` runs every block bench at ss_lowres and ff_cold, and
-`make thd-mismatch` runs THD over 8 fixed-seed mismatch samples at ss_cold.
+`make crossing` runs every block and whole-filter bench at ss_lowres,
+ff_cold and ff_hot_lowv, and `make thd-mismatch` runs THD over 8
+fixed-seed mismatch samples at ss_cold.
 
 ## 4. Files
 
@@ -91,6 +108,11 @@ The files of the IP are listed in the following table.
 | ip/biquad.sp | top level: R1, the vcm follower and filter, banks, followers, code buffers, wire loads |
 | rtl/trim_search.sv | successive-approximation trim search |
 | benches/ | sign-off benches, the tester model and their measurement scripts |
+| benches/tester_target.sp | phase target of the tester's trim flag |
 | benches/blocks/ | block benches, run by tools/blocksim |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| tools/ | corner headers and run folders for runs outside signoff (tools/rundeck.sh) |
+| signoff/biquad.toml | sign-off configuration at the locked corners, with the planted faults |
+| signoff/crossing.toml | crossing corners and the rows held there |
+| signoff/benches.toml | cells, benches and simulator settings included by both |
+| signoff/ | locked limits and the pending list |
 | doc/ | design review record, design notes and recorded runs |
