@@ -28,6 +28,9 @@ set corner_vccd = $&corner_vccd
 set corner_temp = $&corner_temp
 
 * trim search at 27 C and 1.8 V, decided as the tester does
+* The target is read into a variable first, because a comparison with a
+* missing vector is only a warning and would pass as false.
+set target = $&phase_target
 alter vdd dc=1.8
 alter vccd dc=1.8
 option temp=27
@@ -39,7 +42,7 @@ foreach bit 6 5 4 3 2 1 0
   alter vbit$bit dc=1
   ac lin 1 1.6e6 1.6e6
   let phase = ph(v(bp) / v(vin))
-  if phase > phase_target
+  if phase > $target
     let code = $code + 2^$bit
     set code = $&code
   else
