@@ -114,13 +114,14 @@ The four cases of the second reading are given in the following table.
        at the low end of the swing.
      - open, listed
      - ``make crossing`` runs every block bench and the whole filter's trim,
-       thd, stability, startup and noise benches at ss_lowres and ff_cold
-       (doc/records/crossing.txt, schematic). The trim, THD and start-up hold at
+       thd, stability, startup and noise benches at ss_lowres, ff_cold and
+       ff_hot_lowv (doc/records/crossing.txt, schematic), and CI runs the
+       trim, noise and stability rows there from signoff/crossing.toml. The trim, THD and start-up hold at
        ss_lowres, but the lp and hp followers have 54.0 deg against 55, and
        the trim code is 118 of 127. At ff_cold the trim lands at 1.627 MHz
        against 1.624, because the core's lag there is 27 mrad over the
        tester's typical value.
-     - doc/records/crossing.txt; signoff/pending
+     - signoff/crossing.toml; doc/records/crossing.txt; signoff/pending
    * - C3
      - A plain two-stage follower with a mirror-loaded nfet pair leaves
        saturation above about 1.0 V at ss, -40 C and 1.62 V, short of the
