@@ -13,15 +13,15 @@ DECKS = ["noise", "thd", "stability"]
 FIRST = "* corner conditions"
 LAST = "option temp=$corner_temp\n"
 
-# An RC lag of 190 Ohm into code x 1 pF crosses the target between codes 37
-# and 38 at 1.6 MHz, so the search must keep code 37. Each bit's plate is
+# An RC lag of 190 Ohm into code x 1 pF crosses the fixed target of
+# tests/cases/search_target.sp between codes 37 and 38 at 1.6 MHz, so the search must keep code 37. Each bit's plate is
 # joined by a conductance that v(bitK) sets, because an ngspice sw switch
 # stayed open in .ac after its control was altered.
 RESISTOR = 190.0
 EXPECTED = 37
 
 DECK = """trim search on an RC lag
-.include {root}/benches/tester_target.sp
+.include {root}/tests/cases/search_target.sp
 .param vdd=1.62 vccd=1.62
 .temp -40
 vdd  vdd  0 dc {{vdd}}
@@ -78,7 +78,7 @@ def run_search(tmp_path, search):
 
 
 def test_expected_code_lies_at_the_target():
-    target = -(0.0316 + 0.034 + 0.0057)
+    target = -0.0713
     omega = 2 * math.pi * 1.6e6
     assert -math.atan(omega * RESISTOR * EXPECTED * 1e-12) > target
     assert -math.atan(omega * RESISTOR * (EXPECTED + 1) * 1e-12) < target
