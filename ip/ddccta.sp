@@ -38,21 +38,21 @@ xrb6   vdd    rpg     vss    sky130_fd_pr__res_high_po_0p35 l=139.4 $ 140 kOhm, 
 * y1 and y3 sit on the output side so that x follows y1 - y2 + y3
 xma1   fn     y1      sa1    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion at 20 uA, 2/gm about 3.6 kOhm
 xma2   fp     y2      sa2    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pair A
-xra    sa1    sa2     vss    sky130_fd_pr__res_high_po_0p35 l=6.27 $ 7.2 kOhm, 0.18 V full scale, tail noise goes as its square
-xnta1  sa1    ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=2   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 25 uA tail at its headroom floor
-xnta2  sa2    ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=2   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail
+xra    sa1    sa2     vss    sky130_fd_pr__res_high_po_0p35 l=6.57 $ 7.5 kOhm, 0.3 V full scale, tail noise goes as its square
+xnta1  sa1    ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=64  l=2   ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 40 uA tail at its headroom floor
+xnta2  sa2    ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=64  l=2   ad=18.56 as=18.56 pd=128.58 ps=128.58 $ tail
 
 xmb1   fn     y3      sb1    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pair B
 xmb2   fp     xs      sb2    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pair B, 43 fF on xs
-xrb    sb1    sb2     vss    sky130_fd_pr__res_high_po_0p35 l=6.27 $ matches ra
-xntb1  sb1    ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=2   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail
-xntb2  sb2    ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=2   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail
+xrb    sb1    sb2     vss    sky130_fd_pr__res_high_po_0p35 l=6.57 $ matches ra
+xntb1  sb1    ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=64  l=2   ad=18.56 as=18.56 pd=128.58 ps=128.58 $ tail
+xntb2  sb2    ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=64  l=2   ad=18.56 as=18.56 pd=128.58 ps=128.58 $ tail
 
 * ----------------------------------------------------------------------
 * DDCC folded cascode
 * ----------------------------------------------------------------------
-xpf1   fp     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=72  l=1.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 60 uA, 10 uA left for the cascode, short for a small drain on fp
-xpf2   fn     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=72  l=1.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 60 uA
+xpf1   fp     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=108 l=1.5 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ 90 uA, 10 uA left for the cascode, short for a small drain on fp
+xpf2   fn     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=108 l=1.5 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ 90 uA
 xpc1   m1     vbpg    fp     vdd  sky130_fd_pr__pfet_01v8  w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrow, little gate on fp and gp for phase margin at ss_lowres
 xpc2   gp     vbpg    fn     vdd  sky130_fd_pr__pfet_01v8  w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 xnc1   m1     vbnf    c1     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode
@@ -64,8 +64,8 @@ xnm1   c1     m1      sm1    vss  sky130_fd_pr__nfet_01v8  w=4   l=1   ad=1.16 a
 xrnm1  sm1    vss     vss    sky130_fd_pr__res_high_po_0p35 l=8.1  $ 9 kOhm, 0.09 V at 10 uA
 xnm2   c2     m1      sm2    vss  sky130_fd_pr__nfet_01v8  w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror
 xrnm2  sm2    vss     vss    sky130_fd_pr__res_high_po_0p35 l=8.1  $ matches rnm1
-xcc    gp     cz      sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ 2.35 pF, sets the X loop lag at f0, 2.1 to 3.2 deg
-xrz    cz     vss     vss    sky130_fd_pr__res_high_po_0p35 l=2    $ 2.9 kOhm, zero under the x pole
+xcc    gp     cz      sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, sets the X loop lag at f0, 2.2 to 3.4 deg
+xrz    cz     vss     vss    sky130_fd_pr__res_high_po_0p35 l=1.6  $ 2.55 kOhm, zero under the x pole
 
 * ----------------------------------------------------------------------
 * X output stage
