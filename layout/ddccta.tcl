@@ -44,7 +44,7 @@ set gap_group   1.5
 set gap_res     1.4
 set gap_mim     4.0
 set stub_w      0.16
-set track_w     0.3
+set track_w     0.34
 set track_pitch 0.8
 set trunk_w     0.3
 set trunk_pitch 0.8
@@ -434,23 +434,41 @@ proc draw_row {row base} {
         set nets [dict get $seg nets]
         switch -- $kind {
             nfet - pfet {
-                foreach net $nets terminal [dict get $info terminals] index {0 1 2} {
+                set points {}
+                foreach terminal [dict get $info terminals] {
                     lassign $terminal tx ty
-                    # the gate via sits a little above the pad, clear of the diffusion metal
-                    if {$index == 1} {set ty [expr {$ty + 0.02}]}
-                    lappend stubs [list $net [snapum [expr {$ox + $tx}]] [snapum [expr {$yc + $ty}]] 1]
+                    lappend points [list [snapum [expr {$ox + $tx}]] [snapum [expr {$yc + $ty}]]]
+                }
+                # the gate via sits a little above the pad, clear of the diffusion metal
+                set gx [lindex $points 1 0]
+                set gy [snapum [expr {[lindex $points 1 1] + 0.02}]]
+                lset points 1 1 $gy
+                lassign $nets d g s
+
+                # A source or drain on the gate's net is bridged to the gate
+                # on metal2, because two via2 cuts 0.4 um apart break via2.2.
+                set ends [list {} {} {}]
+                if {$d eq $g} {lset ends 0 $gy}
+                if {$s eq $g} {lset ends 2 $gy}
+                if {$d eq $g || $s eq $g} {
+                    set wx1 [expr {$d eq $g ? [lindex $points 0 0] : $gx}]
+                    set wx2 [expr {$s eq $g ? [lindex $points 2 0] : $gx}]
+                    paint_um m2 [expr {$wx1 - $::stub_w / 2}] [expr {$gy - 0.18}] [expr {$wx2 + $::stub_w / 2}] [expr {$gy + 0.18}]
+                }
+                foreach net $nets point $points end $ends {
+                    lappend stubs [list $net {*}$point 1 $end]
                 }
                 set step [expr {$last ? $::gap_group : $::gap_device}]
             }
             res {
                 lassign [lindex [dict get $info terminals] 0] tx ty
-                lappend stubs [list [lindex $nets 0] [snapum [expr {$ox + $tx}]] [snapum [expr {$yc + $ty}]] 1]
+                lappend stubs [list [lindex $nets 0] [snapum [expr {$ox + $tx}]] [snapum [expr {$yc + $ty}]] 1 {}]
                 # the lower end turns right on metal1 into the gap
                 lassign [lindex [dict get $info terminals] 1] tx ty
                 set jx [snapum [expr {$ox + $bx2 + 0.45}]]
                 set jy [snapum [expr {$yc + $ty}]]
                 paint_um m1 [expr {$ox + $tx - 0.125}] [expr {$jy - 0.13}] [expr {$jx + 0.18}] [expr {$jy + 0.13}]
-                lappend stubs [list [lindex $nets 1] $jx $jy 1]
+                lappend stubs [list [lindex $nets 1] $jx $jy 1 {}]
                 set step [expr {$last ? $::gap_group : $::gap_res}]
             }
             mim {
@@ -460,12 +478,12 @@ proc draw_row {row base} {
                 set tx [snapum [expr {$ox + $tx}]]
                 paint_um m4 [expr {$tx - 0.5}] [expr {$yc + $ty}] [expr {$tx + 0.5}] [expr {$rise + 0.3}]
                 via3_at $tx $rise
-                lappend stubs [list [lindex $nets 0] $tx $rise 0]
+                lappend stubs [list [lindex $nets 0] $tx $rise 0 {}]
                 lassign [dict get $info bottom] vx1 vy1 vx2 vy2
                 set bx [snapum [expr {$ox + ($vx1 + $vx2) / 2.0}]]
                 paint_um m4 [expr {$ox + $vx1 - 0.02}] [expr {$yc + $vy1}] [expr {$ox + $vx2 + 0.02}] [expr {$rise + 0.3}]
                 via3_at $bx $rise
-                lappend stubs [list [lindex $nets 1] $bx $rise 0]
+                lappend stubs [list [lindex $nets 1] $bx $rise 0 {}]
                 set top [expr {max($top, $rise + 0.3)}]
                 set step $::gap_mim
             }
@@ -560,9 +578,13 @@ foreach net [net_order [dict keys $net_channels]] {
 # stubs up to their tracks
 set track_span [dict create]
 foreach stub $all_stubs {
-    lassign $stub net sx sy needs_via1 r
-    set ty [dict get $track_y $r $net]
+    lassign $stub net sx sy needs_via1 end r
     if {$needs_via1} {via1_at $sx $sy} else {via2_at $sx $sy}
+    if {$end ne ""} {
+        paint_um m2 [expr {$sx - $stub_w / 2}] $sy [expr {$sx + $stub_w / 2}] $end
+        continue
+    }
+    set ty [dict get $track_y $r $net]
     paint_um m2 [expr {$sx - $stub_w / 2}] $sy [expr {$sx + $stub_w / 2}] $ty
     via2_at $sx $ty
     set key [list $r $net]
