@@ -21,13 +21,13 @@ proc fail {message} {
 # Rows from bottom to top. A braced pair is interleaved ABBA between
 # dummies, every other name is placed alone. Each row holds one device type.
 set rows {
-    {{xnta1 xnta2} {xntb1 xntb2} {xnto1 xnto2} xnb0 xnb1 xnb2 xnb6 xno0 xno1}
-    {{xma1 xma2} {xmb1 xmb2} {xmo1 xmo2}}
-    {{xmn xmnz} {xnxc xnzc} {xnco1 xnco2} {xnmo1 xnmo2} {xnc1 xnc2} {xnm1 xnm2} xnr xnrm xnd xnb3 xnb4}
     {{xra xrb} xro {xrsn xrsnz} xrsd {xrnm1 xrnm2} xrz xrb1 xrb2 xrb3 xrb6}
-    {{xpf1 xpf2} {xpfo1 xpfo2} xpia xpb1 xpb2 xpb3 xpb4 xpb6 xpo1}
-    {{xpxc xpzc} {xmp xmpz} {xpco1 xpco2} {xpc1 xpc2} xmpr}
-    {xcc xcro}
+    {xnb0 xnb1 xnb2 xnb6 xno0 xno1 {xnto1 xnto2} {xnta1 xnta2} {xntb1 xntb2}}
+    {{xmo1 xmo2} {xma1 xma2} {xmb1 xmb2}}
+    {{xnco1 xnco2} {xnmo1 xnmo2} xnb3 xnb4 {xnm1 xnm2} {xnc1 xnc2} xnr xnrm xnd {xmn xmnz} {xnxc xnzc}}
+    {{xpco1 xpco2} {xpc1 xpc2} xmpr {xmp xmpz} {xpxc xpzc}}
+    {xpb1 xpb2 xpb3 xpb4 xpb6 xpo1 {xpfo1 xpfo2} xpia {xpf1 xpf2}}
+    {xcro xcc}
 }
 
 # nets given the lowest tracks and the innermost trunks
@@ -385,8 +385,8 @@ proc tap_strip {rail y x1 x2} {
     paint_um m1 [expr {$x1 + 0.14}] [expr {$y - 0.17}] [expr {$x2 - 0.14}] [expr {$y + 0.17}]
 }
 
-# one row with its lower edge at base; returns its height, right edge and stubs
-proc draw_row {row base} {
+# one row with its lower left corner at x0, base; returns its height, right edge and stubs
+proc draw_row {row base x0} {
     set kind [device_kind [dict get $::devices [lindex [lindex $row 0] 0] model]]
     set model0 [dict get $::devices [lindex [lindex $row 0] 0] model]
 
@@ -420,7 +420,7 @@ proc draw_row {row base} {
     }
     set top [expr {$yc + $above}]
     set stubs {}
-    set x 0.0
+    set x $x0
     set step 0.0
     foreach item $items {
         lassign $item seg last
@@ -494,10 +494,10 @@ proc draw_row {row base} {
 
     if {$has_tap} {
         set rail [expr {$kind eq "pfet" ? "vdd" : "vss"}]
-        tap_strip $rail $tap_y -0.5 $right
-        lappend ::taps [list $rail $tap_y]
+        tap_strip $rail $tap_y [expr {$x0 - 0.5}] $right
+        lappend ::taps [list $rail $tap_y $x0]
         if {$kind eq "pfet"} {
-            paint_um nwell -1.0 [expr {$tap_y - 0.6}] [expr {$right + 0.5}] [expr {$top + 0.5}]
+            paint_um nwell [expr {$x0 - 1.0}] [expr {$tap_y - 0.6}] [expr {$right + 0.5}] [expr {$top + 0.5}]
         }
     }
     return [list [expr {$top - $base}] $right $stubs]
@@ -511,7 +511,7 @@ box values 0 0 0 0
 set taps {}
 set layout {}
 foreach row $rows {
-    lappend layout [draw_row $row 0.0]
+    lappend layout [draw_row $row 0.0 0.0]
 }
 
 proc net_order {nets} {
@@ -558,20 +558,35 @@ set drawing 1
 set taps {}
 set all_stubs {}
 for {set r 0} {$r < [llength $rows]} {incr r} {
-    lassign [draw_row [lindex $rows $r] [lindex $bases $r]] height right stubs
+    lassign [lindex $layout $r] height right stubs
+    # rows are aligned on the right, where the X stage sits
+    set x0 [snapum [expr {$xmax - $right}]]
+    lassign [draw_row [lindex $rows $r] [lindex $bases $r] $x0] height right stubs
     foreach stub $stubs {lappend all_stubs [concat $stub $r]}
 }
 
-# trunks: supplies on the left, shared signals on the right
+# trunks: supplies on the left, shared signals on the side nearer their terminals
 set x_vss -3.0
 set x_vdd -5.0
+set sum_x [dict create]
+foreach stub $all_stubs {
+    lassign $stub net sx
+    dict lappend sum_x $net $sx
+}
 set trunk_x [dict create]
-set k 0
+set left 0
+set right 0
 foreach net [net_order [dict keys $net_channels]] {
     if {$net eq "vss" || $net eq "vdd"} continue
-    if {[llength [dict get $net_channels $net]] > 1} {
-        dict set trunk_x $net [snapum [expr {$xmax + 2.0 + $k * $trunk_pitch}]]
-        incr k
+    if {[llength [dict get $net_channels $net]] < 2} continue
+    set xs [dict get $sum_x $net]
+    set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+    if {$mean < $xmax / 2.0} {
+        dict set trunk_x $net [snapum [expr {$x_vdd - 2.0 - $left * $trunk_pitch}]]
+        incr left
+    } else {
+        dict set trunk_x $net [snapum [expr {$xmax + 2.0 + $right * $trunk_pitch}]]
+        incr right
     }
 }
 
@@ -608,7 +623,8 @@ dict for {key span} $track_span {
     } elseif {$net eq "vdd"} {
         set lo $x_vdd
     } elseif {[dict exists $trunk_x $net]} {
-        set hi [dict get $trunk_x $net]
+        set lo [expr {min($lo, [dict get $trunk_x $net])}]
+        set hi [expr {max($hi, [dict get $trunk_x $net])}]
     }
     if {$hi - $lo < 1.0} {set hi [expr {$lo + 1.0}]}
     paint_um m3 [expr {$lo - 0.2}] [expr {$ty - $track_w / 2}] [expr {$hi + 0.2}] [expr {$ty + $track_w / 2}]
@@ -635,9 +651,9 @@ dict for {net span} $trunk_span {
 
 # supply trunks and the tap strips on them
 foreach tap $taps {
-    lassign $tap rail ty
+    lassign $tap rail ty x0
     set tx [expr {$rail eq "vss" ? $x_vss : $x_vdd}]
-    paint_um m1 [expr {$tx - 0.3}] [expr {$ty - 0.17}] 0.0 [expr {$ty + 0.17}]
+    paint_um m1 [expr {$tx - 0.3}] [expr {$ty - 0.17}] $x0 [expr {$ty + 0.17}]
     via1_at $tx $ty
 }
 foreach tx [list $x_vss $x_vdd] {
