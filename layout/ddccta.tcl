@@ -23,10 +23,10 @@ proc fail {message} {
 set rows {
     {{xra xrb} xro {xrsn xrsnz} xrsd {xrnm1 xrnm2} xrz xrb1 xrb2 xrb3 xrb6}
     {xnb0 xnb1 xnb2 xnb6 xno0 xno1 {xnto1 xnto2} {xnta1 xnta2} {xntb1 xntb2}}
-    {{xmo1 xmo2} {xma1 xma2} {xmb1 xmb2}}
     {{xnco1 xnco2} {xnmo1 xnmo2} xnb3 xnb4 {xnm1 xnm2} {xnc1 xnc2} xnr xnrm xnd {xmn xmnz} {xnxc xnzc}}
-    {{xpco1 xpco2} {xpc1 xpc2} xmpr {xmp xmpz} {xpxc xpzc}}
-    {xpb1 xpb2 xpb3 xpb4 xpb6 xpo1 {xpfo1 xpfo2} xpia {xpf1 xpf2}}
+    {{xpco1 xpco2} {xpc1 xpc2} xpia xmpr {xmp xmpz} {xpxc xpzc}}
+    {xpb1 xpb2 xpb3 xpb4 xpb6 xpo1 {xpfo1 xpfo2} {xpf1 xpf2}}
+    {{xmo1 xmo2} {xma1 xma2} {xmb1 xmb2}}
     {xcro xcc}
 }
 
@@ -207,17 +207,31 @@ proc split_count {name} {
     }
 }
 
+# a MOS finger must land on the 5 nm grid
+proc on_grid {name n} {
+    set device [dict get $::devices $name]
+    if {[device_kind [dict get $device model]] ni {nfet pfet}} {return 1}
+    set w [expr {[dict get $device params w] / double($n)}]
+    return [expr {abs([snapum $w] - $w) < 1e-6}]
+}
+
 # segment counts, even and equal within a pair
 set count [dict create]
 foreach row $rows {
     foreach group $row {
-        if {[llength $group] == 2} {
-            set n [expr {max(2, [split_count [lindex $group 0]], [split_count [lindex $group 1]])}]
-            if {$n % 2} {incr n}
-            foreach name $group {dict set count $name $n}
-        } else {
-            dict set count $group [split_count $group]
+        set n 1
+        foreach name $group {set n [expr {max($n, [split_count $name])}]}
+        set step [expr {[llength $group] == 2 ? 2 : 1}]
+        if {$step == 2} {set n [expr {$n + $n % 2}]}
+        set tries 0
+        while {1} {
+            set fits 1
+            foreach name $group {if {![on_grid $name $n]} {set fits 0}}
+            if {$fits} break
+            incr n $step
+            if {[incr tries] > 20} {fail "$group: no split puts the fingers on the grid"}
         }
+        foreach name $group {dict set count $name $n}
     }
 }
 
