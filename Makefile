@@ -6,16 +6,18 @@ CROSSING := ss_lowres ff_cold
 BLOCKS   := ddccta_dc ddccta_ota ddccta_xloop ddccta_noise bias_dc bias_startup follower_ac follower_tran follower_noise cap_bank_ac
 WHOLE    := trim thd stability startup noise
 RECORDS  := doc/records
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: trim test pytest views logic blocks crossing thd-mismatch clean
+.PHONY: trim test pytest views logic layout layout-plot blocks crossing thd-mismatch clean
 
 # trim search of the whole circuit at typical
 trim:
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 # whole sign-off, as CI runs it
-test: pytest views logic
+test: pytest views logic layout
 	signoff run $(CONFIG)
+	signoff run signoff/ddccta.toml
 
 pytest:
 	python3 -m pytest -q tests
@@ -29,6 +31,17 @@ logic:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/trim_search_tb.vvp rtl/trim_search.sv benches/blocks/trim_search_tb.sv
 	vvp -n build/logic/trim_search_tb.vvp
+
+# DDCCTA layout from the kit's generators, sized from ip/ddccta.sp
+# The GDS is removed first, so a script that stops early fails here.
+layout:
+	rm -f build/layout/ddccta.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ddccta.tcl < /dev/null
+	test -s build/layout/ddccta.gds
+
+# plot of the layout for the documents
+layout-plot: layout
+	klayout -zz -r doc/layout_plot.py
 
 # block benches at typical
 blocks:
