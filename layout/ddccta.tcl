@@ -38,7 +38,7 @@ set short_nets {z o}
 # ----------------------------------------------------------------------
 set grid        0.005
 set wmax        10.0
-set lmax        20.0
+set lmax        28.0
 set gap_device  0.6
 set gap_group   1.5
 set gap_res     1.4
@@ -222,7 +222,12 @@ foreach row $rows {
         set n 1
         foreach name $group {set n [expr {max($n, [split_count $name])}]}
         set step [expr {[llength $group] == 2 ? 2 : 1}]
-        if {$step == 2} {set n [expr {$n + $n % 2}]}
+        set kind [device_kind [dict get $devices [lindex $group 0] model]]
+        if {$kind eq "res" && $n == 1} {
+            set step 1
+        } elseif {$step == 2} {
+            set n [expr {$n + $n % 2}]
+        }
         set tries 0
         while {1} {
             set fits 1
@@ -254,6 +259,7 @@ proc group_segments {group kind} {
     set order {}
     set ia 0
     set ib 0
+    if {[llength $a] == 1} {set order [concat $a $b]}
     for {set k 0} {$k < [llength $a] / 2} {incr k} {
         lappend order [lindex $a $ia] [lindex $b $ib] [lindex $b [expr {$ib + 1}]] [lindex $a [expr {$ia + 1}]]
         incr ia 2
