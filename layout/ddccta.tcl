@@ -546,25 +546,100 @@ proc net_order {nets} {
     return [concat $first $rest]
 }
 
+# ----------------------------------------------------------------------
+# Channels and trunks
+# ----------------------------------------------------------------------
+# Each row routes up into the channel above it: a metal2 stub from every
+# terminal to one metal3 track a net, with metal2 trunks at the sides for
+# nets that several channels share. Supplies join on the left.
+
+# rows are aligned on the right, where the X stage sits
+set xmax 0.0
+foreach entry $layout {set xmax [expr {max($xmax, [lindex $entry 1])}]}
+set offsets {}
+foreach entry $layout {lappend offsets [snapum [expr {$xmax - [lindex $entry 1]}]]}
+
+proc row_kind {r} {
+    return [device_kind [dict get $::devices [lindex [lindex $::rows $r] 0 0] model]]
+}
+
+proc routed_nets {stubs} {
+    set nets {}
+    foreach stub $stubs {
+        lassign $stub net sx sy needs_via1 end
+        if {$end eq "" && [lsearch -exact $nets $net] < 0} {lappend nets $net}
+    }
+    return $nets
+}
+
+# A net of two neighbouring rows drops from the upper row straight into the
+# channel below on its own track at the top of that channel, so it needs no
+# trunk. Where such a stub would cross an upward stub of a higher track, the
+# net goes back to the trunk.
+set direct [dict create]
+set up_stubs [list [lindex $layout 0 2]]
+for {set r 0} {$r < [llength $rows] - 1} {incr r} {
+    set below [lindex $up_stubs $r]
+    set above [lindex $layout [expr {$r + 1}] 2]
+    set shift_below [lindex $offsets $r]
+    set shift_above [lindex $offsets [expr {$r + 1}]]
+    set common {}
+    if {[row_kind [expr {$r + 1}]] ne "mim"} {
+        set upper [routed_nets $above]
+        foreach net [net_order [routed_nets $below]] {
+            if {$net ni {vss vdd} && [lsearch -exact $upper $net] >= 0} {lappend common $net}
+        }
+    }
+    while {1} {
+        set clash ""
+        foreach up $below {
+            lassign $up net_a xa ya via_a end_a
+            set ia [lsearch -exact $common $net_a]
+            if {$ia < 0 || $end_a ne ""} continue
+            foreach down $above {
+                lassign $down net_b xb yb via_b end_b
+                set ib [lsearch -exact $common $net_b]
+                if {$ib < 0 || $net_b eq $net_a || $ib > $ia} continue
+                if {abs(($xa + $shift_below) - ($xb + $shift_above)) < 0.6} {set clash $net_b}
+            }
+        }
+        if {$clash eq ""} break
+        set common [lsearch -all -inline -not -exact $common $clash]
+    }
+    dict set direct $r $common
+    set rest {}
+    foreach stub $above {
+        if {[lsearch -exact $common [lindex $stub 0]] < 0} {lappend rest $stub}
+    }
+    lappend up_stubs $rest
+}
+
+# channel of a stub of row r
+proc stub_channel {net r} {
+    if {$r > 0 && [lsearch -exact [dict get $::direct [expr {$r - 1}]] $net] >= 0} {
+        return [expr {$r - 1}]
+    }
+    return $r
+}
+
 # rows and channels stacked from the bottom
 set bases {}
 set track_y [dict create]
 set net_channels [dict create]
 set base 0.0
-set xmax 0.0
 for {set r 0} {$r < [llength $rows]} {incr r} {
-    lassign [lindex $layout $r] height right stubs
+    set height [lindex $layout $r 0]
     lappend bases $base
-    set xmax [expr {max($xmax, $right)}]
+    set drops [expr {[dict exists $direct $r] ? [dict get $direct $r] : {}}]
     set nets {}
-    foreach stub $stubs {
-        set net [lindex $stub 0]
-        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+    foreach net [net_order [routed_nets [lindex $up_stubs $r]]] {
+        if {[lsearch -exact $drops $net] < 0} {lappend nets $net}
     }
+    set nets [concat $nets $drops]
     set first [expr {$base + $height + $channel_gap}]
     if {$r == [llength $rows] - 1} {set first [expr {$first + 1.0}]}
     set i 0
-    foreach net [net_order $nets] {
+    foreach net $nets {
         dict set track_y $r $net [snapum [expr {$first + $i * $track_pitch}]]
         dict lappend net_channels $net $r
         incr i
@@ -578,11 +653,8 @@ set drawing 1
 set taps {}
 set all_stubs {}
 for {set r 0} {$r < [llength $rows]} {incr r} {
-    lassign [lindex $layout $r] height right stubs
-    # rows are aligned on the right, where the X stage sits
-    set x0 [snapum [expr {$xmax - $right}]]
-    lassign [draw_row [lindex $rows $r] [lindex $bases $r] $x0] height right stubs
-    foreach stub $stubs {lappend all_stubs [concat $stub $r]}
+    lassign [draw_row [lindex $rows $r] [lindex $bases $r] [lindex $offsets $r]] height right stubs
+    foreach stub $stubs {lappend all_stubs [concat $stub [stub_channel [lindex $stub 0] $r]]}
 }
 
 # trunks: supplies on the left, shared signals on the side nearer their terminals
@@ -620,7 +692,7 @@ foreach stub $all_stubs {
         continue
     }
     set ty [dict get $track_y $r $net]
-    paint_um m2 [expr {$sx - $stub_w / 2}] $sy [expr {$sx + $stub_w / 2}] $ty
+    paint_um m2 [expr {$sx - $stub_w / 2}] [expr {min($sy, $ty)}] [expr {$sx + $stub_w / 2}] [expr {max($sy, $ty)}]
     via2_at $sx $ty
     set key [list $r $net]
     if {[dict exists $track_span $key]} {
