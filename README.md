@@ -31,7 +31,7 @@ C1 = C2 = 4 pF, gm = 40 uS and R1 = 25 kOhm.
 ## 2. Results
 
 The figures below come from one run of `signoff run signoff/biquad.toml`
-on the schematic (no block is drawn yet), at the corners of the
+on the schematic, made before the DDCCTA was drawn, at the corners of the
 specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap
 high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The code is found at
 27 C and 1.8 V at each corner and then held. They are given in the
@@ -54,11 +54,65 @@ One trim run (the whole circuit in one transient with trim_search under
 Icarus, then four .ac analyses) took 27.4 s of CPU at tt on this machine
 (`time make`, user time), so the 27 runs of a sign-off fit in CI; the whole
 sign-off run above took about 4 minutes on 8 cores.
-The Python model, the logic bench, the OpenROAD flow, the layout of the
-DDCCTA and the datasheet are not built yet, and their rows stand in
+The Python model, the logic bench, the OpenROAD flow and the datasheet are
+not built yet, and their rows stand in
 signoff/pending with the noise row.
 
-## 3. Use
+## 3. DDCCTA layout
+
+The DDCCTA is drawn in Magic by layout/ddccta.tcl from the kit's own device
+generators (`make layout`, which writes build/layout/ddccta.gds). The script
+reads every width, length and resistor length from ip/ddccta.sp by instance
+name, so a resized netlist needs no edit of the layout. It stops with an
+error when an instance of the netlist is not placed, or a placed instance is
+not in the netlist.
+
+The devices stand in seven rows of one device type each: resistors, the
+lvt tails and bias, the nfet cascodes, mirrors and X sink, the pfet X stage
+and cascodes, the pfet fold and bias, the lvt input pairs, and the two MIMs.
+The DDCC pairs, the OTA pair, the X and Z copies with their cascodes and the
+other matched pairs are split into fingers of at most 10 um and interleaved
+ABBA between shorted dummies. Rows are aligned on the right, where the X
+stage sits. Each terminal rises on metal2 to its net's metal3 track in the
+channel above its row. A net of two neighbouring rows drops from the upper
+row into the channel below, and other nets shared between channels run on
+metal2 trunks at the side nearer their terminals. The supplies join on the
+left, and vss is the only net that taps the substrate.
+
+Resistors are split in series only above 28 um. Each piece carries its own
+head resistance in the kit's model (about 0.9 kOhm), which LVS does not
+compare, so the degeneration resistors are drawn whole and side by side.
+
+The sign-off of the drawn core (`signoff run signoff/ddccta.toml`, extracted
+layout with capacitance only) gave the figures in the following table.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DRC violations, KLayout deck and Magic full rules | 0 | 0 | | |
+| LVS against ip/ddccta.sp | match | match | | |
+| area (um2) | | 29805 | | |
+| wiring capacitance (fF) | | 1676 | | |
+| X-loop phase margin, extracted (deg) | 55 | 67.9 | 67.2 | 65.3 |
+| X-loop phase margin, schematic (deg) | 55 | 74.6 | 70.5 | 73.4 |
+
+The schematic margins come from `signoff sim signoff/ddccta.toml xloop
+--schematic` on benches/ddccta_xloop.sp. signoff/biquad.toml simulates the
+extracted DDCCTA in every whole-filter bench. With the layout above, one
+`signoff sim signoff/biquad.toml BENCH --samples 0` run for each bench and
+corner gave the figures in the following table, beside the schematic ones
+of Section 2.
+
+| row | limit | tt | ss_cold | ff_hot | tt, schematic |
+|---|---|---|---|---|---|
+| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5970 | 1.6181 | 1.5830 | 1.6064 |
+| Q at the corner | 0.85 to 1.15 | 1.045 | 1.009 | 1.070 | 1.026 |
+| X-loop phase margin (deg) | 55 | 65.4 | 67.2 | 62.2 | 73.7 |
+| lp noise, 1 kHz to 2 MHz (uVrms) | 150 | 277.8 | 238.1 | 299.4 | 273 |
+
+A plot of the layout, doc/ddccta_layout.png, is written by
+doc/layout_plot.py (`make layout-plot`).
+
+## 4. Use
 
 The sign-off command `signoff` must be installed on the machine; it is a tool
 that the project needs, not part of it. Only a run whose last line reads
@@ -69,8 +123,9 @@ The trim search of the whole circuit at typical, with its figures:
 
     make
 
-The whole check, as CI runs it (unit tests, the logic testbench, then
-`signoff run signoff/biquad.toml`):
+The whole check, as CI runs it (unit tests, the logic testbench, the
+DDCCTA layout, then `signoff run` on signoff/biquad.toml and
+signoff/ddccta.toml):
 
     make test
 
@@ -78,7 +133,7 @@ Longer runs are make targets whose output is recorded under doc/records:
 `make crossing` runs every block bench at ss_lowres and ff_cold, and
 `make thd-mismatch` runs THD over 8 fixed-seed mismatch samples at ss_cold.
 
-## 4. Files
+## 5. Files
 
 The files of the IP are listed in the following table.
 
@@ -92,5 +147,7 @@ The files of the IP are listed in the following table.
 | rtl/trim_search.sv | successive-approximation trim search |
 | benches/ | sign-off benches, the tester model and their measurement scripts |
 | benches/blocks/ | block benches, run by tools/blocksim |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| layout/ddccta.tcl | Magic script that draws the DDCCTA from the kit's generators |
+| doc/layout_plot.py | writes the layout plot doc/ddccta_layout.png |
+| signoff/ | sign-off configurations of the filter and the drawn DDCCTA, locked limits and the pending list |
 | doc/ | design review record, design notes and recorded runs |
