@@ -60,11 +60,6 @@ proc snapum {um} {
     return [expr {round($um / $::grid) * $::grid}]
 }
 
-proc paint_um {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-
 # ----------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------
