@@ -102,7 +102,8 @@ xnzc   z      vbnc    nz     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.5 ad=1.16 a
 * ----------------------------------------------------------------------
 xno0   ib_ota ib_ota  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of the tail
 xno1   vbpo   ib_ota  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
-xpo1   vbpo   vbpo    vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same density as the fold sources
+xpo1   vbpo   vbpo    spo    vdd  sky130_fd_pr__pfet_01v8  w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same density as the fold sources
+xrpo   vdd    spo     vss    sky130_fd_pr__res_high_po_0p35 l=19.1 $ four times rfo
 
 * ----------------------------------------------------------------------
 * OTA
@@ -112,17 +113,19 @@ xpo1   vbpo   vbpo    vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=2   ad=2.32 a
 * fits under the pair and its noise cancels in the mirror.
 xmo1   fo1    ref     so1    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion
 xmo2   fo2    z       so2    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion
-xro1   so1    to      vss    sky130_fd_pr__res_high_po_0p35 l=6.67  $ 7.6 kOhm a side, gm 60 uS with the pair's 1/gm
-xro2   so2    to      vss    sky130_fd_pr__res_high_po_0p35 l=6.67  $ matches ro1
+xro1   so1    to      vss    sky130_fd_pr__res_high_po_0p35 l=7.17  $ 8.1 kOhm a side, gm 60 uS with the pair's 1/gm
+xro2   so2    to      vss    sky130_fd_pr__res_high_po_0p35 l=7.17  $ matches ro1
 * The source capacitor adds a lead that cancels the fold and mirror lag of gm
 * at 1.6 MHz, so that the lag does not raise Q.
 xcro   so1    so2     sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.26 pF across both resistors
 xnto   to     ib_ota  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=2   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 25 uA common tail, 5 units
 
-xpfo1  fo1    vbpo    vdd    vdd  sky130_fd_pr__pfet_01v8  w=32  l=2   ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA, 12.5 uA for the pair and 7.5 uA for the cascode
-xpfo2  fo2    vbpo    vdd    vdd  sky130_fd_pr__pfet_01v8  w=32  l=2   ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA
-xpco1  mo     vbpc    fo1    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
-xpco2  o      vbpc    fo2    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
+xpfo1  fo1    vbpo    sfo1   vdd  sky130_fd_pr__pfet_01v8  w=32  l=2   ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA, 12.5 uA for the pair and 7.5 uA for the cascode
+xpfo2  fo2    vbpo    sfo2   vdd  sky130_fd_pr__pfet_01v8  w=32  l=2   ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA
+xrfo1  vdd    sfo1    vss    sky130_fd_pr__res_high_po_0p35 l=4.06 $ 5 kOhm, 0.1 V against the fold noise
+xrfo2  vdd    sfo2    vss    sky130_fd_pr__res_high_po_0p35 l=4.06 $ matches rfo1
+xpco1  mo     vbpg    fo1    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
+xpco2  o      vbpg    fo2    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
 xnco1  mo     vbnc    co1    vss  sky130_fd_pr__nfet_01v8  w=6   l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode
 xnco2  o      vbnc    co2    vss  sky130_fd_pr__nfet_01v8  w=6   l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode
 xnmo1  co1    mo      smo1   vss  sky130_fd_pr__nfet_01v8  w=4   l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror

@@ -21,7 +21,7 @@ proc fail {message} {
 # Rows from bottom to top. A braced pair is interleaved ABBA between
 # dummies, every other name is placed alone. Each row holds one device type.
 set rows {
-    {{xra xrb} {xro1 xro2} {xrsn xrsnz} xrsd {xrnm1 xrnm2} {xrmo1 xrmo2} xrz xrb1 xrb2 xrb3 xrb6}
+    {{xra xrb} {xro1 xro2} {xrsn xrsnz} xrsd {xrnm1 xrnm2} {xrmo1 xrmo2} {xrfo1 xrfo2} xrpo xrz xrb1 xrb2 xrb3 xrb6}
     {xnb0 xnb1 xnb2 xnb6 xno0 xno1 xnto {xnta1 xnta2} {xntb1 xntb2}}
     {{xnco1 xnco2} {xnmo1 xnmo2} xnb3 xnb4 {xnm1 xnm2} {xnc1 xnc2} xnr xnrm xnd {xmn xmnz} {xnxc xnzc}}
     {{xpco1 xpco2} {xpc1 xpc2} xpia xmpr {xmp xmpz} {xpxc xpzc}}
