@@ -2,7 +2,12 @@
 * follower.sp -- two-stage Miller unity-gain output follower
 * ----------------------------------------------------------------------
 
-.subckt follower in out ib vdd vss
+.subckt follower in out ib vdd vss units=8 wc=26 lz=2.75
+
+* Output stage of units x 5 uA at ib = 5 uA, scaled by width
+.param w6 = {units / 4}
+.param wp6 = {5 * units}
+.param lp6 = {12.568 / units - 0.968}
 
 * ----------------------------------------------------------------------
 * Bias from ib
@@ -51,30 +56,30 @@ xrn3  sn3  vss vss sky130_fd_pr__res_high_po_0p35 l=23.2                        
 xrn4  sn4  vss vss sky130_fd_pr__res_high_po_0p35 l=23.2
 
 * ----------------------------------------------------------------------
-* Output stage, 40 uA
+* Output stage
 * ----------------------------------------------------------------------
 
-xm6a  out  a2  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=5.58 ps=5.58    $ 8 units for gm into 2 pF
-xm6b  out  a2  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=5.58 ps=5.58
-xm6c  out  a2  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=5.58 ps=5.58
-xm6d  out  a2  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=5.58 ps=5.58
-xm6e  out  a2  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=5.58 ps=5.58
-xm6f  out  a2  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=5.58 ps=5.58
-xm6g  out  a2  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=5.58 ps=5.58
-xm6h  out  a2  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=5.58 ps=5.58
+xm6a  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}  $ eight fingers, density of mn4 + 0.12 V
+xm6b  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}
+xm6c  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}
+xm6d  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}
+xm6e  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}
+xm6f  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}
+xm6g  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}
+xm6h  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}
 
-xrp6  vdd  sp6 vss sky130_fd_pr__res_high_po_0p35 l=0.6                                      $ 1.56 kOhm, rpb / 8
-xmp6a out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58     $ 8 x mpb
-xmp6b out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmp6c out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmp6d out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrp6  vdd  sp6 vss sky130_fd_pr__res_high_po_0p35 l={lp6}                                    $ rpb / units
+xmp6a out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}  $ units x mpb
+xmp6b out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}
+xmp6c out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}
+xmp6d out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}
 
 * ----------------------------------------------------------------------
 * Miller compensation
 * ----------------------------------------------------------------------
 
-xcc   a2   mz  sky130_fd_pr__cap_mim_m3_1 w=26 l=26                                          $ 1.37 pF, GBW above 50 MHz at 10 uA
-xrz   mz   out vss sky130_fd_pr__res_high_po_0p35 l=3.0                                      $ 3.9 kOhm, nulling zero near 2 x GBW
+xcc   a2   mz  sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}                                         $ 1.37 pF, GBW above 50 MHz at 10 uA
+xrz   mz   out vss sky130_fd_pr__res_high_po_0p35 l={lz}                                     $ 3.9 kOhm, nulling zero near 2 x GBW
 cw_mz mz   vss 30f  $ estimated wire load, MIM bottom plate on the low-impedance side
 
 .ends follower
