@@ -2,7 +2,7 @@
 # Makefile -- benches, tests and sign-off of the trimmed biquad
 # ----------------------------------------------------------------------
 CONFIG   := signoff/biquad.toml
-CROSSING := ss_lowres ff_cold
+CROSSING := ss_lowres ff_cold ff_hot_lowv
 BLOCKS   := ddccta_dc ddccta_ota ddccta_xloop ddccta_noise bias_dc bias_startup follower_ac follower_tran follower_noise cap_bank_ac
 WHOLE    := trim thd stability startup noise
 RECORDS  := doc/records

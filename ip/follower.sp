@@ -4,8 +4,17 @@
 
 .subckt follower in out ib vdd vss units=8 wc=26 lz=2.75
 
-* Output stage of units x 5 uA at ib = 5 uA, scaled by width
-.param w6 = {units / 4}
+* ----------------------------------------------------------------------
+* Instance parameters
+* ----------------------------------------------------------------------
+* units sets the output stage in 5 uA steps at ib = 5 uA by device
+* width, so its densities, and the offset between a1 and a2, stay those
+* of the eight-unit stage. Fewer units lower gm6 and the second pole, so
+* wc (MIM side in um) must grow to hold the crossover under it, and lz
+* (nulling resistor length in um) must keep Rz - 1/gm6 near
+* 1 / (2 pi Cc 1.5 GBW). The instance lines in biquad.sp give each
+* follower its values.
+.param w6  = {units / 4}
 .param wp6 = {5 * units}
 .param lp6 = {12.568 / units - 0.968}
 
@@ -26,7 +35,8 @@ xmpb  vpb  vpb spb vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 p
 
 * The drop across rc sets f1 near 0.3 V below vdd. At 10 uA and ss_cold
 * mbc runs out of Vds and vpc sits near vss, which still leaves mp1 and
-* mpc1 in saturation.
+* mpc1 in saturation. At 2.5 uA (hp) the drop halves and mp1 keeps only
+* 0.11 V against a Vdsat of 0.085 V at ff, 85 C and 1.62 V.
 xmpd  gd   gd  vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ replica of mpc1 density
 xrc   gd   vpc vss sky130_fd_pr__res_high_po_0p35 l=71.4                                     $ 72 kOhm
 
@@ -59,7 +69,7 @@ xrn4  sn4  vss vss sky130_fd_pr__res_high_po_0p35 l=23.2
 * Output stage
 * ----------------------------------------------------------------------
 
-xm6a  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}  $ eight fingers, density of mn4 + 0.12 V
+xm6a  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}  $ eight fingers, 2.5 uA/um at 5 uA, gm6 sets p2 into 2 pF
 xm6b  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}
 xm6c  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}
 xm6d  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}
@@ -68,8 +78,8 @@ xm6f  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.2
 xm6g  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}
 xm6h  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}
 
-xrp6  vdd  sp6 vss sky130_fd_pr__res_high_po_0p35 l={lp6}                                    $ rpb / units
-xmp6a out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}  $ units x mpb
+xrp6  vdd  sp6 vss sky130_fd_pr__res_high_po_0p35 l={lp6}                                   $ rpb / units, 60 mV like rpb
+xmp6a out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}  $ units x mpb, pulls up R1's 9 uA peak with 20 uA at four units
 xmp6b out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}
 xmp6c out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}
 xmp6d out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}
@@ -78,8 +88,8 @@ xmp6d out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.2
 * Miller compensation
 * ----------------------------------------------------------------------
 
-xcc   a2   mz  sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}                                         $ 1.37 pF, GBW above 50 MHz at 10 uA
-xrz   mz   out vss sky130_fd_pr__res_high_po_0p35 l={lz}                                     $ 3.9 kOhm, nulling zero near 2 x GBW
+xcc   a2   mz  sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}                                       $ 2 fF/um2, 1.35 pF at wc = 26
+xrz   mz   out vss sky130_fd_pr__res_high_po_0p35 l={lz}                                     $ 0.96 kOhm + 0.99 kOhm/um, zero near 1.5 x GBW
 cw_mz mz   vss 30f  $ estimated wire load, MIM bottom plate on the low-impedance side
 
 .ends follower

@@ -5,104 +5,148 @@ follower open-loop gain in place
 .include $ROOT/ip/follower.sp
 
 * ----------------------------------------------------------------------
-* Followers at 5 uA and 10 uA bias
+* The four followers as placed in biquad.sp
 * ----------------------------------------------------------------------
-* Both followers close their own loop inside, so the loop gain is taken
+* Every follower closes its own loop inside, so the loop gain is taken
 * in place as A = v(out) / (v(in) - v(out)). GBW is |A| f taken at
-* 5 MHz, on the dominant-pole slope below the nulling zero.
+* 5 MHz, on the dominant-pole slope below the nulling zero. Each
+* follower has its own supply, and the bias currents come from vbias,
+* so that a supply current is the follower's alone.
 
-vsup5  vdd5  0 {vdd}
-vsup10 vdd10 0 {vdd}
-vsig src 0 dc 0.9 ac 1
+vbias vddb 0 {vdd}
+vsig  src  0 dc 0.9 ac 1
 
-r5  src in5 100
-i5  vdd5 ib5 5u
-x5  in5 out5 ib5 vdd5 0 follower
-cl5 out5 0 2p
+vsupbp vddbp 0 {vdd}
+rbp    src inbp 100
+ibp    vddb ibbp 10u
+xbp    inbp outbp ibbp vddbp 0 follower units=8 wc=26 lz=2.75
+clbp   outbp 0 2p
 
-r10  src in10 100
-i10  vdd10 ib10 10u
-x10  in10 out10 ib10 vdd10 0 follower
-cl10 out10 0 2p
+vsuplp vddlp 0 {vdd}
+rlp    src inlp 100
+ilp    vddb iblp 5u
+xlp    inlp outlp iblp vddlp 0 follower units=6 wc=29 lz=4.5
+cllp   outlp 0 2p
 
-* vcm follower load, 2 pF MIM plus R1 to the 0.9 V mid-rail
-vmid mid 0 0.9
-rv   src inv 100
-iv   vdd5 ibv 5u
-xv   inv outv ibv vdd5 0 follower
-xcv  outv 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xr1  outv mid 0 sky130_fd_pr__res_high_po_0p35 l=24
+vsuphp vddhp 0 {vdd}
+rhp    src inhp 100
+ihp    vddb ibhp 2.5u
+xhp    inhp outhp ibhp vddhp 0 follower units=8 wc=26 lz=7.5
+clhp   outhp 0 2p
+
+* vcm follower into its 2 pF MIM, with R1 of 16.7 kOhm to the mid-rail
+vmid    mid 0 0.9
+vsupvcm vddvcm 0 {vdd}
+rvcm    src invcm 100
+ivcm    vddb ibvcm 5u
+xvcm    invcm outvcm ibvcm vddvcm 0 follower units=4 wc=31 lz=5.5
+xcvcm   outvcm 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xr1     outvcm mid 0 sky130_fd_pr__res_high_po_0p35 l=15.82
 
 .control
 set num_threads=1
-save in5 out5 in10 out10 inv outv i(vsup5) i(vsup10)
+save inbp outbp inlp outlp inhp outhp invcm outvcm
++ i(vsupbp) i(vsuplp) i(vsuphp) i(vsupvcm)
+
+* ----------------------------------------------------------------------
+* Supply currents
+* ----------------------------------------------------------------------
 op
-let idd_ua_5u = abs(i(vsup5)) * 1e6 / 2
-let idd_ua_10u = abs(i(vsup10)) * 1e6
-let vout_5u = v(out5)
-print idd_ua_5u idd_ua_10u vout_5u
+let idd_ua_bp  = abs(i(vsupbp)) * 1e6
+let idd_ua_lp  = abs(i(vsuplp)) * 1e6
+let idd_ua_hp  = abs(i(vsuphp)) * 1e6
+let idd_ua_vcm = abs(i(vsupvcm)) * 1e6
+let vout_lp = v(outlp)
+print idd_ua_bp idd_ua_lp idd_ua_hp idd_ua_vcm vout_lp
+
+* ----------------------------------------------------------------------
+* Loop gain
+* ----------------------------------------------------------------------
 ac dec 40 1k 1g
 
-let a5  = v(out5) / (v(in5) - v(out5))
-let a10 = v(out10) / (v(in10) - v(out10))
-let mag5  = mag(a5)
-let mag10 = mag(a10)
-let av = v(outv) / (v(inv) - v(outv))
-let magv = mag(av)
-let phv = cph(av) * 180 / pi
-let ph5  = cph(a5) * 180 / pi
-let ph10 = cph(a10) * 180 / pi
-let cl5  = cph(v(out5) / v(in5)) * 180 / pi
-let cl10 = cph(v(out10) / v(in10)) * 180 / pi
-let dc5  = db(mag5)
-let dc10 = db(mag10)
+let abp  = v(outbp) / (v(inbp) - v(outbp))
+let alp  = v(outlp) / (v(inlp) - v(outlp))
+let ahp  = v(outhp) / (v(inhp) - v(outhp))
+let avcm = v(outvcm) / (v(invcm) - v(outvcm))
+let magbp  = mag(abp)
+let maglp  = mag(alp)
+let maghp  = mag(ahp)
+let magvcm = mag(avcm)
+let phbp  = cph(abp) * 180 / pi
+let phlp  = cph(alp) * 180 / pi
+let phhp  = cph(ahp) * 180 / pi
+let phvcm = cph(avcm) * 180 / pi
+let clbp = cph(v(outbp) / v(inbp)) * 180 / pi
+let dcbp = db(magbp)
+let dclp = db(maglp)
+let dchp = db(maghp)
 
-meas ac ugf5  when mag5=1 fall=1
-meas ac ugf10 when mag10=1 fall=1
-meas ac phu5  find ph5 at=ugf5
-meas ac phu10 find ph10 at=ugf10
-meas ac ugfv  when magv=1 fall=1
-meas ac phuv  find phv at=ugfv
-meas ac lag5  find cl5 at=1.6e6
-meas ac lag10 find cl10 at=1.6e6
-meas ac m5_5meg  find mag5 at=5e6
-meas ac m10_5meg find mag10 at=5e6
-meas ac gain5  find dc5 at=1k
-meas ac gain10 find dc10 at=1k
+meas ac ugfbp  when magbp=1 fall=1
+meas ac ugflp  when maglp=1 fall=1
+meas ac ugfhp  when maghp=1 fall=1
+meas ac ugfvcm when magvcm=1 fall=1
+meas ac phubp  find phbp at=ugfbp
+meas ac phulp  find phlp at=ugflp
+meas ac phuhp  find phhp at=ugfhp
+meas ac phuvcm find phvcm at=ugfvcm
+meas ac m5bp   find magbp at=5e6
+meas ac m5lp   find maglp at=5e6
+meas ac m5hp   find maghp at=5e6
+meas ac m5vcm  find magvcm at=5e6
+meas ac lagbp  find clbp at=1.6e6
+meas ac gainbp find dcbp at=1k
+meas ac gainlp find dclp at=1k
+meas ac gainhp find dchp at=1k
 
-let pm_deg_5u  = 180 + phu5
-let pm_deg_10u = 180 + phu10
-let pm_deg_vcm = 180 + phuv
-let ugf_mhz_5u  = ugf5 / 1e6
-let ugf_mhz_10u = ugf10 / 1e6
-let gbw_mhz_5u  = m5_5meg * 5
-let gbw_mhz_10u = m10_5meg * 5
-let lag_deg_1p6mhz_5u  = abs(lag5)
-let lag_deg_1p6mhz_10u = abs(lag10)
-let a0_db_5u  = gain5
-let a0_db_10u = gain10
-print pm_deg_5u pm_deg_10u ugf_mhz_5u ugf_mhz_10u gbw_mhz_5u gbw_mhz_10u
-print lag_deg_1p6mhz_5u lag_deg_1p6mhz_10u a0_db_5u a0_db_10u pm_deg_vcm
+let pm_deg_bp  = 180 + phubp
+let pm_deg_lp  = 180 + phulp
+let pm_deg_hp  = 180 + phuhp
+let pm_deg_vcm = 180 + phuvcm
+let ugf_mhz_bp  = ugfbp / 1e6
+let ugf_mhz_lp  = ugflp / 1e6
+let ugf_mhz_hp  = ugfhp / 1e6
+let ugf_mhz_vcm = ugfvcm / 1e6
+let gbw_mhz_bp  = m5bp * 5
+let gbw_mhz_lp  = m5lp * 5
+let gbw_mhz_hp  = m5hp * 5
+let gbw_mhz_vcm = m5vcm * 5
+let lag_deg_1p6mhz_bp = abs(lagbp)
+let a0_db_bp = gainbp
+let a0_db_lp = gainlp
+let a0_db_hp = gainhp
+print pm_deg_bp pm_deg_lp pm_deg_hp pm_deg_vcm
+print ugf_mhz_bp ugf_mhz_lp ugf_mhz_hp ugf_mhz_vcm
+print gbw_mhz_bp gbw_mhz_lp gbw_mhz_hp gbw_mhz_vcm
+print lag_deg_1p6mhz_bp a0_db_bp a0_db_lp a0_db_hp
 
-* Input range, where the loop gain falls to 60 dB. A limit outside the
-* sweep reads as the sweep end.
+* ----------------------------------------------------------------------
+* Input range
+* ----------------------------------------------------------------------
+* The range ends where the loop gain falls to 60 dB. A limit outside the
+* sweep reads as the sweep end. The vcm follower is left out, because
+* it sits at vcm and R1 to a fixed mid-rail would end its range early.
 dc vsig 0.2 1.98 2m
-let slope5  = deriv(v(out5)) / deriv(v(in5))
-let slope10 = deriv(v(out10)) / deriv(v(in10))
-let err5  = abs(1 - slope5)
-let err10 = abs(1 - slope10)
-let lo5  = 0.2
-let hi5  = 1.98
-let lo10 = 0.2
-let hi10 = 1.98
-meas dc lo5  when err5=0.001 fall=1
-meas dc hi5  when err5=0.001 rise=last
-meas dc lo10 when err10=0.001 fall=1
-meas dc hi10 when err10=0.001 rise=last
-let vin_min_v_5u  = lo5
-let vin_max_v_5u  = hi5
-let vin_min_v_10u = lo10
-let vin_max_v_10u = hi10
-print vin_min_v_5u vin_max_v_5u vin_min_v_10u vin_max_v_10u
+let errbp = abs(1 - deriv(v(outbp)) / deriv(v(inbp)))
+let errlp = abs(1 - deriv(v(outlp)) / deriv(v(inlp)))
+let errhp = abs(1 - deriv(v(outhp)) / deriv(v(inhp)))
+let lobp = 0.2
+let hibp = 1.98
+let lolp = 0.2
+let hilp = 1.98
+let lohp = 0.2
+let hihp = 1.98
+meas dc lobp when errbp=0.001 fall=1
+meas dc hibp when errbp=0.001 rise=last
+meas dc lolp when errlp=0.001 fall=1
+meas dc hilp when errlp=0.001 rise=last
+meas dc lohp when errhp=0.001 fall=1
+meas dc hihp when errhp=0.001 rise=last
+let vin_min_v_bp = lobp
+let vin_max_v_bp = hibp
+let vin_min_v_lp = lolp
+let vin_max_v_lp = hilp
+let vin_min_v_hp = lohp
+let vin_max_v_hp = hihp
+print vin_min_v_bp vin_max_v_bp vin_min_v_lp vin_max_v_lp vin_min_v_hp vin_max_v_hp
 .endc
 .end
