@@ -27,7 +27,7 @@ xbank2 o code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 vss cap_bank $ 
 * ----------------------------------------------------------------------
 * vcm_buf returns R1 only. The OTA reference takes vcm through its own
 * 8 kHz filter, so the vcm follower's noise does not reach lp twice.
-xfvcm vcm vcm_buf ib_vcm vdd vss follower units=4 wc=31 lz=5.5 $ 60 uA, 20 uA output for R1's 9 uA peak, 1.9 pF Cc
+xfvcm vcm vcm_buf ib_vcm vdd vss follower units=4 wc=32 lz=5.0 $ 60 uA, 20 uA output for R1's 9 uA peak, 2.0 pF Cc
 xcvcm vcm_buf vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF decoupling of the R1 return
 
 xrref vcm vcm_rc vss sky130_fd_pr__res_high_po_0p35 l=2009 $ 2 MOhm
@@ -37,8 +37,8 @@ xcref vcm_rc vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, 8 kHz with 2 MOhm
 * Output followers
 * ----------------------------------------------------------------------
 * The bp follower runs at twice the bias, because its lag enters the trim.
-xfbp z bp ib_bp vdd vss follower units=8 wc=26 lz=2.75    $ 155 uA at 10 uA, 3.7 kOhm for 55 deg at ff_cold
-xflp o lp ib_lp vdd vss follower units=6 wc=29 lz=4.5     $ 70 uA, 1.7 pF Cc keeps p2 over the crossover
+xfbp z bp ib_bp vdd vss follower units=8 wc=26 lz=2.75    $ 155 uA at 10 uA, 3.7 kOhm holds ff_cold
+xflp o lp ib_lp vdd vss follower units=6 wc=30 lz=4.5     $ 70 uA, 1.8 pF Cc keeps p2 over the crossover
 xfhp hp_in hp ib_hp vdd vss follower units=8 wc=26 lz=7.5 $ 40 uA at 2.5 uA, Rz doubled with 1/gm6
 
 * Near its own crossover the hp follower's input loads x hard enough to

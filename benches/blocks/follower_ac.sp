@@ -25,7 +25,7 @@ clbp   outbp 0 2p
 vsuplp vddlp 0 {vdd}
 rlp    src inlp 100
 ilp    vddb iblp 5u
-xlp    inlp outlp iblp vddlp 0 follower units=6 wc=29 lz=4.5
+xlp    inlp outlp iblp vddlp 0 follower units=6 wc=30 lz=4.5
 cllp   outlp 0 2p
 
 vsuphp vddhp 0 {vdd}
@@ -39,7 +39,7 @@ vmid    mid 0 0.9
 vsupvcm vddvcm 0 {vdd}
 rvcm    src invcm 100
 ivcm    vddb ibvcm 5u
-xvcm    invcm outvcm ibvcm vddvcm 0 follower units=4 wc=31 lz=5.5
+xvcm    invcm outvcm ibvcm vddvcm 0 follower units=4 wc=32 lz=5.0
 xcvcm   outvcm 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xr1     outvcm mid 0 sky130_fd_pr__res_high_po_0p35 l=15.82
 

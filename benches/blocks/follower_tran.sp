@@ -13,7 +13,7 @@ vsup vdd 0 {vdd}
 vsin src_sin 0 sin(0.9 0.15 500k)
 rsin src_sin in_sin 1k
 isin vdd ib_sin 5u
-xsin in_sin out_sin ib_sin vdd 0 follower units=6 wc=29 lz=4.5
+xsin in_sin out_sin ib_sin vdd 0 follower units=6 wc=30 lz=4.5
 clsin out_sin 0 2p
 
 * ----------------------------------------------------------------------
@@ -23,7 +23,7 @@ clsin out_sin 0 2p
 vstp src_stp 0 pwl(0 0.9 5u 0.9 5.001u 0.92)
 rst5 src_stp in_st5 1k
 ist5 vdd ib_st5 5u
-xst5 in_st5 out_st5 ib_st5 vdd 0 follower units=6 wc=29 lz=4.5
+xst5 in_st5 out_st5 ib_st5 vdd 0 follower units=6 wc=30 lz=4.5
 clst5 out_st5 0 2p
 rst10 src_stp in_st10 1k
 ist10 vdd ib_st10 10u
@@ -37,7 +37,7 @@ clst10 out_st10 0 2p
 
 vx   x_r1 0 sin(0.9 0.15 1.6meg)
 ivcm vdd ib_vcm 5u
-xvcm mid_vcm buf_vcm ib_vcm vdd 0 follower units=4 wc=31 lz=5.5
+xvcm mid_vcm buf_vcm ib_vcm vdd 0 follower units=4 wc=32 lz=5.0
 vvcm mid_vcm 0 0.9
 xcv  buf_vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xr1  x_r1 buf_vcm 0 sky130_fd_pr__res_high_po_0p35 l=15.82
