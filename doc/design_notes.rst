@@ -189,6 +189,59 @@ The resistor is now 3.9 kOhm.
 
 R_B of l=27 gave 2.16 uA against the 2.5 uA design value. It is now l=24.
 
+3.5 hp follower lost its margin at half the bias
+------------------------------------------------
+
+The hp follower was first cut to 2.5 uA with every device and the 3.9 kOhm
+nulling resistor unchanged, and gave 53.1 deg at tt and 42.0 deg at
+ss_lowres (follower_ac block bench, schematic). The output stage runs in
+moderate inversion, so gm6 fell only to 0.59 of its value and 1/gm6 rose
+to 2.8 kOhm, which moved the nulling zero from about 2 to about 7 times
+the crossover. The nulling resistor now scales with 1/gm6 (8.4 kOhm), and
+the hp follower has 61.1 deg at ss_lowres in place (topsim stability).
+
+3.6 Smaller output stages under the old nulling resistor
+--------------------------------------------------------
+
+With six output units and 1.8 pF the lp follower had 54.6 deg at
+ss_lowres, and the vcm follower with four units and 2.6 pF had 58.9 deg,
+both with 3.9 kOhm (block bench, schematic). Cc alone would have needed
+2.3 pF for 63 deg in the lp follower, at a larger noise share (3.9). Each
+follower now has its own nulling resistor, so that Rz - 1/gm6 puts the
+zero near 1.5 times GBW.
+
+3.7 bp follower at ff_cold
+--------------------------
+
+The bp follower had 55.7 deg at ff_cold in the block bench with an ideal
+10 uA bias, a corner that no bench had run. Cold raises gm1, and high
+resistors raise Rz, so the zero flattens the loop gain and the crossover
+reaches 111 MHz, among the fold and mirror poles. The nulling resistor was
+cut from 3.9 to 3.7 kOhm, which gives 60.9 deg there and 59.8 deg at
+ss_lowres. The lag at 1.6 MHz is unchanged (31.7 mrad at tt), so the
+tester target stands.
+
+3.8 Nulling zero pulled above the second pole
+---------------------------------------------
+
+A larger nulling resistor recovers phase margin cheaply, but it lifts the
+crossover with it. The lp follower with 1.35 pF and 6.9 kOhm had 60 deg
+at ss_lowres while crossing at 33.5 MHz, close to its second pole of
+about 34 MHz. Cc is therefore set first, so that the second pole
+(gm6 Cc / (C1 CL + Cc (C1 + CL)), with the input pair's gate in CL) stays
+1.3 times over the crossover at ss_lowres, and Rz is set after.
+
+3.9 Bias-leg noise through a smaller output stage
+-------------------------------------------------
+
+The noise of mb0 and mbp is common to the input pair and cancels there,
+but mp6 copies it to the output, where the loop holds it down by gm1 gm6
+/ (2 pi f Cc). Both the copied current and gm6 scale with the unit count,
+so this share grows as 1/GBW. The lp and vcm followers keep their input
+stages, and their shares at lp moved from 24.26 to 24.35 uVrms and from
+25.10 to 25.41 uVrms (topsim noise at tt, schematic). A smaller Cc would
+hold them only by breaking the rule of 3.8.
+
 4. Trim bank and logic
 ======================
 

@@ -27,7 +27,7 @@ xbank2 o code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 vss cap_bank $ 
 * ----------------------------------------------------------------------
 * vcm_buf returns R1 only. The OTA reference takes vcm through its own
 * 8 kHz filter, so the vcm follower's noise does not reach lp twice.
-xfvcm vcm vcm_buf ib_vcm vdd vss follower units=4 wc=32 lz=5.0 $ 60 uA, 20 uA output for R1's 9 uA peak, 2.0 pF Cc
+xfvcm vcm vcm_buf ib_vcm vdd vss follower units=8 wc=26 lz=3.0 $ 80 uA, its output impedance at f0 adds to R1 and enters the trim
 xcvcm vcm_buf vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF decoupling of the R1 return
 
 xrref vcm vcm_rc vss sky130_fd_pr__res_high_po_0p35 l=2009 $ 2 MOhm

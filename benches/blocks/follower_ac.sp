@@ -39,7 +39,7 @@ vmid    mid 0 0.9
 vsupvcm vddvcm 0 {vdd}
 rvcm    src invcm 100
 ivcm    vddb ibvcm 5u
-xvcm    invcm outvcm ibvcm vddvcm 0 follower units=4 wc=32 lz=5.0
+xvcm    invcm outvcm ibvcm vddvcm 0 follower units=8 wc=26 lz=3.0
 xcvcm   outvcm 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xr1     outvcm mid 0 sky130_fd_pr__res_high_po_0p35 l=15.82
 

@@ -37,7 +37,7 @@ clst10 out_st10 0 2p
 
 vx   x_r1 0 sin(0.9 0.15 1.6meg)
 ivcm vdd ib_vcm 5u
-xvcm mid_vcm buf_vcm ib_vcm vdd 0 follower units=4 wc=32 lz=5.0
+xvcm mid_vcm buf_vcm ib_vcm vdd 0 follower units=8 wc=26 lz=3.0
 vvcm mid_vcm 0 0.9
 xcv  buf_vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xr1  x_r1 buf_vcm 0 sky130_fd_pr__res_high_po_0p35 l=15.82
