@@ -237,10 +237,26 @@ about 34 MHz. Cc is therefore set first, so that the second pole
 The noise of mb0 and mbp is common to the input pair and cancels there,
 but mp6 copies it to the output, where the loop holds it down by gm1 gm6
 / (2 pi f Cc). Both the copied current and gm6 scale with the unit count,
-so this share grows as 1/GBW. The lp and vcm followers keep their input
-stages, and their shares at lp moved from 24.26 to 24.35 uVrms and from
-25.10 to 25.41 uVrms (topsim noise at tt, schematic). A smaller Cc would
-hold them only by breaking the rule of 3.8.
+so this share grows as 1/GBW. The lp follower keeps its input stage, and
+its share at lp moved from 24.26 to 24.35 uVrms (topsim noise at tt,
+schematic). A smaller Cc would hold it only by breaking the rule of 3.8.
+
+3.10 vcm follower at four units moved the trim
+----------------------------------------------
+
+With four output units and 2.05 pF the vcm follower met every phase margin
+(66.7 deg at ss_lowres), but the whole-circuit sign-off run trimmed ss_cold
+to 1.6282 MHz against 1.624. Its closed-loop output impedance is inductive,
+about 2 pi f Cc / (gm1 gm6), and adds about 280 Ohm at f0 in series with
+R1, against 90 Ohm at eight units (by hand). That put 10 mrad more lag at
+the bp node than the tester target holds (-95.4 against -85.4 mrad at
+code 12, sign-off run and topsim trim at ss_cold, schematic). The vcm follower keeps eight units and 1.35 pF. A
+smaller vcm follower needs the tester target characterised again.
+
+The trim at ss_cold was already at the edge of a code. With the vcm
+follower restored, the hp follower at half the bias still moves it from
+code 13 (1.6141 MHz) to code 12 (1.6235 MHz), against 1.624 (topsim trim
+at ss_cold, schematic, with and without the hp change).
 
 4. Trim bank and logic
 ======================

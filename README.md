@@ -16,7 +16,7 @@ vin ──► y1 ┌──────────────── ddccta ─�
            │ y2 ◄─ z ─┬─ C1 bank ── follower ──► bp   │  (bp follower at twice the bias)
            │ y3 ◄─ o ─┼─ C2 bank ── follower ──► lp   │
            │       x ─┼─ R1 ── vcm_buf                │
-           │          └──────── follower ──► hp       │
+           │          └──────── follower ──► hp       │  (hp follower at half the bias)
            │ ref ◄── vcm_rc (8 kHz RC from vcm)       │
            └──────────────────────────────────────────┘
 vcm ──► follower ──► vcm_buf (return of R1 only)
@@ -39,16 +39,20 @@ following table.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.6064 | 1.6141 | 1.5896 | met |
-| f0 at the corner, code held (MHz) | 1.52 to 1.68 | 1.6064 | 1.5875 | 1.5856 | met |
-| Q at the corner | 0.85 to 1.15 | 1.026 | 0.984 | 1.050 | met |
-| Q over 8 mismatch samples, range | 0.85 to 1.15 | 0.996 to 1.040 | 0.944 to 1.006 | 1.025 to 1.060 | met |
+| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.6048 | 1.6235 | 1.5887 | met |
+| f0 at the corner, code held (MHz) | 1.52 to 1.68 | 1.6048 | 1.5967 | 1.5847 | met |
+| Q at the corner | 0.85 to 1.15 | 1.029 | 0.989 | 1.053 | met |
+| Q over 8 mismatch samples, range | 0.85 to 1.15 | 0.996 to 1.087 | 0.953 to 1.063 | 1.022 to 1.100 | met |
 | lp noise, 1 kHz to 2 MHz (uVrms) | 150 | 273 | 235 | 294 | missed, pending |
-| lp THD, 150 mV at 500 kHz (%) | 1.0 | 0.25 | 0.31 | 0.12 | met |
-| worst follower phase margin (deg) | 55 | 65.1 | 65.3 | 62.9 | met |
-| X-loop phase margin (deg) | 55 | 73.7 | 72.6 | 72.2 | met |
-| bias settling after a 1 us or 100 us ramp (us) | 20 | 1.05 | 1.26 | 0.82 | met |
-| idle power (mW) | 1.2 | 1.093 | | | met |
+| lp THD, 150 mV at 500 kHz (%) | 1.0 | 0.25 | 0.32 | 0.13 | met |
+| worst follower phase margin (deg) | 55 | 67.3 | 65.7 | 64.2 | met |
+| X-loop phase margin (deg) | 55 | 83.9 | 83.2 | 82.8 | met |
+| bias settling after a 1 us or 100 us ramp (us) | 20 | 1.04 | 1.22 | 0.77 | met |
+| idle power (mW) | 1.2 | 1.000 | | | met |
+
+The trim at ss_cold lands on code 12, 0.5 kHz inside its limit, where
+code 13 would give 1.614 MHz. A few mrad of lag at the bp node decide
+between the two (design notes, Section 3).
 
 One trim run (the whole circuit in one transient with trim_search under
 Icarus, then four .ac analyses) took 27.4 s of CPU at tt on this machine
