@@ -114,11 +114,12 @@ The four cases of the second reading are given in the following table.
        at the low end of the swing.
      - open, listed
      - ``make crossing`` runs every block bench and the whole filter's trim,
-       thd, stability, startup and noise benches at ss_lowres and ff_cold
-       (doc/records/crossing.txt, schematic). The trim, THD and start-up hold at
-       ss_lowres, but the lp and hp followers have 54.0 deg against 55, and
-       the trim code is 118 of 127. At ff_cold the trim lands at 1.627 MHz
-       against 1.624, because the core's lag there is 27 mrad over the
+       thd, stability, startup and noise benches at ss_lowres, ff_cold and
+       ff_hot_lowv (ff, 85 C, 1.62 V, res low) (doc/records/crossing.txt,
+       schematic). The trim, THD, start-up and every follower (58.7 deg or
+       more) hold at ss_lowres, with the trim code at 117 of 127, and every
+       row holds at ff_hot_lowv. At ff_cold the trim lands at 1.6242 MHz
+       against 1.624, because the core's lag there is 25 mrad over the
        tester's typical value.
      - doc/records/crossing.txt; signoff/pending
    * - C3

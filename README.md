@@ -79,8 +79,9 @@ The whole check, as CI runs it (unit tests, the logic testbench, then
     make test
 
 Longer runs are make targets whose output is recorded under doc/records:
-`make crossing` runs every block bench at ss_lowres and ff_cold, and
-`make thd-mismatch` runs THD over 8 fixed-seed mismatch samples at ss_cold.
+`make crossing` runs every block bench at ss_lowres, ff_cold and
+ff_hot_lowv, and `make thd-mismatch` runs THD over 8 fixed-seed mismatch
+samples at ss_cold.
 
 ## 4. Files
 
