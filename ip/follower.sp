@@ -79,7 +79,7 @@ xm6g  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.2
 xm6h  out  a2  vss vss sky130_fd_pr__nfet_01v8 w={w6} l=0.5 ad={0.29*w6} as={0.29*w6} pd={2*w6+0.58} ps={2*w6+0.58}
 
 xrp6  vdd  sp6 vss sky130_fd_pr__res_high_po_0p35 l={lp6}                                   $ rpb / units, 60 mV like rpb
-xmp6a out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}  $ units x mpb, pulls up R1's 9 uA peak with 20 uA at four units
+xmp6a out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}  $ units x mpb, the only pull-up of out
 xmp6b out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}
 xmp6c out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}
 xmp6d out  vpb sp6 vdd sky130_fd_pr__pfet_01v8 w={wp6} l=1 ad={0.29*wp6} as={0.29*wp6} pd={2*wp6+0.58} ps={2*wp6+0.58}
