@@ -10,7 +10,7 @@ from pathlib import Path
 # ----------------------------------------------------------------------
 # targets
 # ----------------------------------------------------------------------
-C_TARGET = 6.45e-12          # total node C at typical f0 (60 uS, 14.2 kOhm, C1 = C2)
+C_TARGET = 6.70e-12          # node C at f0 of the typical part, from its trimmed code
 C_OUTSIDE = 0.45e-12         # ddccta output, follower input, lead MIMs and wiring
 RES_HIGH = 1.14
 RES_LOW = 0.85
