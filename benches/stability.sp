@@ -29,8 +29,8 @@ rsource source vin 50
 xbias_open ib_ddcc_o ib_ota_o ib_bp_o ib_lp_o ib_hp_o ib_vcm_o vdd 0 bias
 xcore_open vin_o y2_o y3_o x_o xs_o z_o o_o vcm_rc_o ib_ddcc_o ib_ota_o vdd 0 ddccta
 xr1_open x_o vcm_buf_o 0 sky130_fd_pr__res_high_po_0p35 l=13.3
-xclead1_open vin_o z_o sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xclead2_open o_o z_o sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xclead1_open vin_o z_o sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xclead2_open o_o z_o sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xbank1_open z_o code0 code1 code2 code3 code4 code5 code6 0 cap_bank
 xbank2_open o_o code0 code1 code2 code3 code4 code5 code6 0 cap_bank
 xfvcm_open vcm vcm_buf_o ib_vcm_o vdd 0 follower units=8 wc=26 lz=3.0

@@ -18,8 +18,8 @@ xbias ib_ddcc ib_ota ib_bp ib_lp ib_hp ib_vcm vdd vss bias
 xcore vin z o x x z o vcm_rc ib_ddcc ib_ota vdd vss ddccta
 
 xr1 x vcm_buf vss sky130_fd_pr__res_high_po_0p35 l=13.3 $ R1 14.2 kOhm, same width as the OTA degeneration
-xclead1 vin z sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF lead, cancels the X loop lag at f0
-xclead2 o z sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ with xclead1, sC (vin + o - z) into z
+xclead1 vin z sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF lead, cancels the X loop lag at f0
+xclead2 o z sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ with xclead1, sC (vin + o - z) into z
 
 xbank1 z code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 vss cap_bank $ C1
 xbank2 o code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 vss cap_bank $ C2

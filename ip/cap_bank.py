@@ -11,7 +11,7 @@ from pathlib import Path
 # targets
 # ----------------------------------------------------------------------
 C_TARGET = 6.70e-12          # node C at f0 of the typical part, from its trimmed code
-C_OUTSIDE = 0.45e-12         # ddccta output, follower input, lead MIMs and wiring
+C_OUTSIDE = 0.75e-12         # ddccta output, follower input, lead MIMs and wiring
 RES_HIGH = 1.14
 RES_LOW = 0.85
 MARGIN = 1.05

@@ -19,7 +19,7 @@ xrb1   vdd    rpc     vss    sky130_fd_pr__res_high_po_0p35 l=99.5 $ 100 kOhm, 0
 * nfet cascode gate: replica diode one resistor drop above vss
 xpb3   vbnc   vbp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=4   l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA
 xnb3   vbnc   vbnc    rnc    vss  sky130_fd_pr__nfet_01v8  w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as the nfet cascodes
-xrb2   rnc    vss     vss    sky130_fd_pr__res_high_po_0p35 l=159.8 $ 160 kOhm, 0.4 V over the degenerated sinks and OTA mirror
+xrb2   rnc    vss     vss    sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kOhm, 0.5 V over the degenerated sinks and OTA mirror
 
 * fold cascode gates, kept apart from the shared ones
 * The DDCC fold mirror and sources need other drops than the OTA's, so both
@@ -64,37 +64,37 @@ xnm1   c1     m1      sm1    vss  sky130_fd_pr__nfet_01v8  w=4   l=1   ad=1.16 a
 xrnm1  sm1    vss     vss    sky130_fd_pr__res_high_po_0p35 l=8.1  $ 9 kOhm, 0.09 V at 10 uA
 xnm2   c2     m1      sm2    vss  sky130_fd_pr__nfet_01v8  w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror
 xrnm2  sm2    vss     vss    sky130_fd_pr__res_high_po_0p35 l=8.1  $ matches rnm1
-xcc    gp     cz      sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, sets the X loop lag at f0, 2.2 to 3.4 deg
+xcc    gp     cz      sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.24 pF, sets the X loop lag at f0, 2.3 to 3.5 deg
 xrz    cz     vss     vss    sky130_fd_pr__res_high_po_0p35 l=1.6  $ 2.55 kOhm, zero under the x pole
 
 * ----------------------------------------------------------------------
 * X output stage
 * ----------------------------------------------------------------------
-* The sink follows 2 x (7.2 uA - I(mpr)), so 4.8 uA flows a side at idle and up
-* to 14.4 uA is sunk. The sink ratio is kept at 2 because the d node is the
+* The sink follows 2 x (9 uA - I(mpr)), so 6 uA flows a side at idle and up
+* to 18 uA is sunk, 0.25 V into R1. The sink ratio is kept at 2 because the d node is the
 * slowest in the loop, and a larger ratio lets it carry most of the drive.
 * Each sink noise current reaches z whole, so the sinks are degenerated to
-* gm Rs of about 3 and still fit the 0.65 V floor at 14.4 uA.
-xmp    px     gp      vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short, keeps the gp and x poles high
+* gm Rs of about 3 and still fit the 0.65 V floor at 18 uA.
+xmp    px     gp      vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short, keeps the gp and x poles high
 xpxc   x      vbpc    px     vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, small drain on x
-xmn    nx     d       sn     vss  sky130_fd_pr__nfet_01v8  w=6   l=1   ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2 x nd, weak inversion under rsn
-xrsn   sn     vss     vss    sky130_fd_pr__res_high_po_0p35 l=23.15 $ 24 kOhm, 0.12 V at idle, 0.35 V at full sink
+xmn    nx     d       sn     vss  sky130_fd_pr__nfet_01v8  w=12  l=2   ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 x nd, weak inversion under rsn
+xrsn   sn     vss     vss    sky130_fd_pr__res_high_po_0p35 l=19.1 $ 20 kOhm, 0.12 V at idle, 0.36 V at full sink
 xnxc   x      vbnc    nx     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, small drain on x
 
-xmpr   nr     gp      vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mp
+xmpr   nr     gp      vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mp
 xnr    nr     nr      vss    vss  sky130_fd_pr__nfet_01v8  w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ replica current into the subtractor
 xnrm   d      nr      vss    vss  sky130_fd_pr__nfet_01v8  w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1:1
-xpia   d      vbp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=11.5 l=2   ad=3.335 as=3.335 pd=23.58 ps=23.58 $ 7.2 uA
-xnd    d      d       sd     vss  sky130_fd_pr__nfet_01v8  w=3   l=1   ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2.4 uA at idle, half of mn
-xrsd   sd     vss     vss    sky130_fd_pr__res_high_po_0p35 l=47.3 $ twice rsn for the 1:2 sink mirror
+xpia   d      vbp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=14.4 l=2   ad=4.18 as=4.18 pd=29.38 ps=29.38 $ 9 uA
+xnd    d      d       sd     vss  sky130_fd_pr__nfet_01v8  w=6   l=2   ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA at idle, half of mn
+xrsd   sd     vss     vss    sky130_fd_pr__res_high_po_0p35 l=39.2 $ twice rsn for the 1:2 sink mirror
 
 * ----------------------------------------------------------------------
 * Z copy
 * ----------------------------------------------------------------------
-xmpz   pz     gp      vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of mp
+xmpz   pz     gp      vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of mp
 xpzc   z      vbpc    pz     vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, matches pxc
-xmnz   nz     d       snz    vss  sky130_fd_pr__nfet_01v8  w=6   l=1   ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of mn
-xrsnz  snz    vss     vss    sky130_fd_pr__res_high_po_0p35 l=23.15 $ matches rsn
+xmnz   nz     d       snz    vss  sky130_fd_pr__nfet_01v8  w=12  l=2   ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of mn
+xrsnz  snz    vss     vss    sky130_fd_pr__res_high_po_0p35 l=19.1 $ matches rsn
 xnzc   z      vbnc    nz     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, matches nxc
 
 * ----------------------------------------------------------------------
@@ -113,8 +113,8 @@ xrpo   vdd    spo     vss    sky130_fd_pr__res_high_po_0p35 l=19.1 $ four times 
 * fits under the pair and its noise cancels in the mirror.
 xmo1   fo1    ref     so1    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion
 xmo2   fo2    z       so2    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion
-xro1   so1    to      vss    sky130_fd_pr__res_high_po_0p35 l=7.17  $ 8.1 kOhm a side, gm 60 uS with the pair's 1/gm
-xro2   so2    to      vss    sky130_fd_pr__res_high_po_0p35 l=7.17  $ matches ro1
+xro1   so1    to      vss    sky130_fd_pr__res_high_po_0p35 l=7.9   $ 8.8 kOhm a side, gm 60 uS with the pair's 1/gm
+xro2   so2    to      vss    sky130_fd_pr__res_high_po_0p35 l=7.9   $ matches ro1
 * The source capacitor adds a lead that cancels the fold and mirror lag of gm
 * at 1.6 MHz, so that the lag does not raise Q.
 xcro   so1    so2     sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.26 pF across both resistors
@@ -126,8 +126,8 @@ xrfo1  vdd    sfo1    vss    sky130_fd_pr__res_high_po_0p35 l=4.06 $ 5 kOhm, 0.1
 xrfo2  vdd    sfo2    vss    sky130_fd_pr__res_high_po_0p35 l=4.06 $ matches rfo1
 xpco1  mo     vbpg    fo1    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
 xpco2  o      vbpg    fo2    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
-xnco1  mo     vbnc    co1    vss  sky130_fd_pr__nfet_01v8  w=6   l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode
-xnco2  o      vbnc    co2    vss  sky130_fd_pr__nfet_01v8  w=6   l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode
+xnco1  mo     vbnc    co1    vss  sky130_fd_pr__nfet_01v8  w=9   l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ cascode
+xnco2  o      vbnc    co2    vss  sky130_fd_pr__nfet_01v8  w=9   l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ cascode
 xnmo1  co1    mo      smo1   vss  sky130_fd_pr__nfet_01v8  w=4   l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror
 xnmo2  co2    mo      smo2   vss  sky130_fd_pr__nfet_01v8  w=4   l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror
 xrmo1  smo1   vss     vss    sky130_fd_pr__res_high_po_0p35 l=25.9 $ 26.7 kOhm, 0.2 V at 7.5 uA, gm Rs near 3 against flicker

@@ -46,9 +46,14 @@ lbreak x      xs     1e3
 cbreak xs     inj    1
 vinj   inj    0      dc 0 ac 1
 
-xcore  y1 y2 y3 x xs z o ref ib_ddcc ib_ota vdd vss ddccta
+* Z current read in vzm, lead MIM of the top level from y1
+vzm    zc     z      0
+xlead  y1     lz     sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+vlz    lz     0      0
 
-.save v(x) v(xs) v(y1)
+xcore  y1 y2 y3 x xs zc o ref ib_ddcc ib_ota vdd vss ddccta
+
+.save v(x) v(xs) v(y1) i(vzm) i(vlz)
 
 .control
 set num_threads=1
@@ -73,5 +78,20 @@ ac lin 1 1.6e6 1.6e6
 let lag = -cph(v(x)/v(y1))*180/pi
 let lag0 = lag
 echo "x_lag_deg_1p6mhz = $&lag0"
+
+* core lag: Z current with the lead MIM's current, against y1
+let core = (i(vzm) + i(vlz)) / v(y1)
+let core_lag = -cph(core)*1000
+let core_lag0 = core_lag
+echo "core_lag_mrad_1p6mhz = $&core_lag0"
+
+* the same at the trim condition, 27 C and 1.8 V
+alter vsup dc = 1.8
+option temp = 27
+ac lin 1 1.6e6 1.6e6
+let trim = (i(vzm) + i(vlz)) / v(y1)
+let trim_lag = -cph(trim)*1000
+let trim_lag0 = trim_lag
+echo "core_lag_trim_mrad = $&trim_lag0"
 .endc
 .end
