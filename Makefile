@@ -64,7 +64,7 @@ crossing:
 # THD at ss_cold over 8 fixed-seed mismatch samples, recorded pass or fail
 thd-mismatch:
 	mkdir -p $(RECORDS)
-	echo '# written by make thd-mismatch, schematic' > $(RECORDS)/thd_mismatch_ss_cold.txt
+	echo '# written by make thd-mismatch, extracted DDCCTA with the other blocks on the schematic' > $(RECORDS)/thd_mismatch_ss_cold.txt
 	signoff sim $(CONFIG) thd --corner ss_cold --samples 8 >> $(RECORDS)/thd_mismatch_ss_cold.txt 2>&1 || true
 	for sample in 1 2 3 4 5 6 7 8; do \
 	  printf 'sample %s: ' $$sample; \

@@ -9,8 +9,12 @@ The plan of the trimmed DDCCTA biquad was reviewed before design work by
 reviewers who had no part in it. They worked concrete cases through the plan
 by hand (headroom, range, stability and start-up at the worst corner, the
 logic's sequences and the CPU time of the longest run). A second reading of
-the plan later added four cases, C1 to C4. Every finding that held is listed
-below with the fix taken and the run or test that covers it.
+the plan later added four cases, C1 to C4. The first circuit's figures led
+to revision 2 of the plan, whose review added R9 to R15, and a review of
+the changes made while sizing revision 2 (lead MIMs, common-tail OTA,
+wider DDCC full scale) added R16 to R18, all by hand calculation without
+simulation. Every finding is listed below with the fix taken and the run or
+test that covers it.
 
 2. Findings
 ===========
@@ -112,16 +116,15 @@ The four cases of the second reading are given in the following table.
      - Slow transistors with low resistors (ss, -40 C, 1.62 V, res low) give
        up to 1.8 times the bias current, and the tails may leave saturation
        at the low end of the swing.
-     - open, listed
+     - fixed
      - ``make crossing`` runs every block bench and the whole filter's trim,
        thd, stability, startup and noise benches at ss_lowres, ff_cold and
-       ff_hot_lowv (doc/records/crossing.txt, schematic), and CI runs the
-       trim, noise and stability rows there from signoff/crossing.toml. The trim, THD and start-up hold at
-       ss_lowres, but the lp and hp followers have 54.0 deg against 55, and
-       the trim code is 118 of 127. At ff_cold the trim lands at 1.627 MHz
-       against 1.624, because the core's lag there is 27 mrad over the
-       tester's typical value.
-     - signoff/crossing.toml; doc/records/crossing.txt; signoff/pending
+       ff_hot_lowv (doc/records/crossing.txt, schematic). The crossings that
+       missed on the first circuit (follower margin at ss_lowres, trim at
+       ff_cold) are corners of signoff/crossing.toml, with the rows
+       function, f0, q, noise, follower_pm and xloop_pm, and all of them
+       are met on the reworked circuit (signoff run, extracted DDCCTA).
+     - signoff/crossing.toml; doc/records/crossing.txt
    * - C3
      - A plain two-stage follower with a mirror-loaded nfet pair leaves
        saturation above about 1.0 V at ss, -40 C and 1.62 V, short of the
@@ -144,11 +147,12 @@ The four cases of the second reading are given in the following table.
 
 Two lines join the plan's f0 budget. C1 adds the residual skew of the two
 sense paths. The first whole-circuit runs added the lag of the DDCCTA's X
-loop at f0, which the tester's phase target holds at its typical value
-(34 mrad) beside the bp follower's lag, so only its spread over the
-corners remains. The budget is given in the following table. As a
-worst-case sum it exceeds 5% by 0.05%, so the function and f0 rows at every
-corner are the measure that counts.
+loop at f0. In revision 2 the lead MIMs cancel that lag, the tester's phase
+target holds the typical remainder (0.7 mrad) beside the bp follower's lag,
+and only the spread over process and passives remains, taken from the
+X-loop block bench as the larger figure. The budget is given in the
+following table. As a worst-case sum it stays under 5%, and the function
+and f0 rows at every corner and crossing are the measure that counts.
 
 .. list-table::
    :header-rows: 1
@@ -163,11 +167,125 @@ corner are the measure that counts.
      - +/-0.05%
    * - residual skew of the two sense paths, 50 ps (2% of 2.5 ns)
      - +/-0.025%
-   * - spread of the core's lag at f0 over the corners, +/-0.6 deg
-     - +/-0.52%
+   * - spread of the core's lag at f0 over process and passives, +/-1.4
+       mrad in the whole filter, +/-7.0 mrad in the X-loop block bench
+     - +/-0.35%
    * - temperature, -40 C and 85 C against 27 C
      - +2.94% and -3.25%
    * - gm R tracking over temperature and supply
      - +/-0.3%
    * - total against +/-5%
-     - 5.05%
+     - 4.88%
+
+5. Second round: revision 2
+===========================
+
+The findings on revision 2 of the plan (R9 to R15) and on the changes made
+while sizing it (R16 to R18) are given in the following table. Figures in
+the last column come from ``signoff run`` on signoff/biquad.toml and
+signoff/crossing.toml with the extracted DDCCTA, unless a block bench is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - The tester target holds the typical part's lag, and the core's lag
+       follows R C, so at ff, -40 C, 1.98 V with high resistors the trim
+       landed at 1.627 MHz against 1.624.
+     - fatal to function at the crossings
+     - Lead MIMs of 0.4 pF from vin and o into z, outside the X loop,
+       cancel the X loop's lag over process and passives (design notes
+       2.14). The trim lands at 1.590 to 1.611 MHz over all six corners.
+     - trim bench at tt, ss_cold, ff_hot and the three crossings (rows
+       function, f0); X-loop block bench, core_lag_trim_mrad at each
+       crossing (doc/records/crossing.txt)
+   * - R10
+     - Noise, THD and stability benches at a fixed code 50 misstate the
+       trimmed part.
+     - serious
+     - Each of those decks runs the tester's search as single-point .ac
+       runs at 27 C and 1.8 V and prints the code that it holds. The codes
+       agree with the trim bench (49, 12 and 107 at tt, ss_cold, ff_hot).
+     - noise, thd and stability benches; tests/test_search.py
+   * - R11
+     - Starving only the output stages of the followers puts the nulling
+       zero in the right half plane and leaves the vcm follower unable to
+       source R1's peak.
+     - fatal to follower_pm
+     - hp follower scaled whole to half its bias, lp follower at six
+       output units with 1.8 pF, a nulling resistor for each follower. The
+       vcm follower keeps eight units (design notes 3.10). Worst follower
+       margin 57.5 deg (ss_lowres).
+     - stability bench at every corner and crossing (rows follower_pm);
+       power bench, 1.172 mW at tt
+   * - R12
+     - The DDCC tails at their headroom floor and flicker from small
+       sinks and mirrors exceed the noise budget.
+     - fatal to noise
+     - Tails of 40 uA over 7.5 kOhm, sinks and mirrors degenerated,
+       sinks of 24 um2. The full scale was sized at 0.18 V first and
+       widened to 0.3 V for THD (R17). lp noise 115.0 to 134.0 uVrms over
+       tt, ss_cold and ff_hot, and THD 0.50 to 0.64% over 8 fixed-seed
+       mismatch samples at ss_cold.
+     - noise bench (row noise) with block shares; make thd-mismatch
+       (doc/records/thd_mismatch_ss_cold.txt); DDCC pair sweep in
+       ddccta_dc at ss_cold
+   * - R13
+     - A model without the X loop misplaces the bp peak by 1.7 to 2.5%.
+     - fatal to model_f0
+     - Not built yet: the model stands in signoff/pending. The review of
+       the sizing changes adds that the model must book the lead MIMs per
+       node (two at z, one at o), or its |bp| peak sits about 3% high.
+     - row model_f0 (pending)
+   * - R14
+     - A lead across R1 sized as tau_x / R1 puts the x pole under the X
+       loop's crossover.
+     - serious
+     - Seen in a test: 170 fF at x took the X loop to 51 deg at
+       ss_lowres. The lead is taken outside the loop instead (R9). The X
+       loop keeps 61.8 to 73.1 deg in place.
+     - stability bench (row xloop_pm) at every corner and crossing;
+       signoff/ddccta.toml on the drawn core (66.9 to 75.9 deg)
+   * - R15
+     - The first noise budget left out the current sources behind the
+       degenerated pairs.
+     - fatal to noise
+     - Hand budget by device group written before sizing, set beside the
+       noise bench's device shares (design notes 2.10).
+     - noise bench device list at tt
+   * - R16
+     - The lead w R1 C follows R C exactly while the X loop's lag spans
+       2.2 to 3.4 deg, so the residual cannot stay within +/-1.5 mrad, and
+       at res high with cap high a lead of 13 mrad or more would move the
+       trim by -0.7 to -1.0%.
+     - fatal to function, by hand
+     - None taken. In the whole filter the residual is -2.3 to 0.5 mrad
+       at 27 C and 1.8 V, because the loop's lag follows R C too, and the
+       X-loop block bench gives -0.7 to -14.8 mrad. The trim lands within
+       -0.61% to +0.71% over all six corners.
+     - trim bench at the six corners (rows function); X-loop block bench
+       at each crossing
+   * - R17
+     - By the plan's law the tail noise at 0.3 V of full scale becomes
+       106 uVrms and lp noise about 162 uVrms at 85 C.
+     - fatal to noise, by hand
+     - None taken beyond the larger tail current. The tails give
+       52.7 uVrms at tt and lp noise is 134.0 uVrms at ff_hot, 10.6% under
+       the limit.
+     - noise bench at every corner and crossing (row noise)
+   * - R18
+     - The OTA fold sources take 0.1 V, under the 0.25 V that the plan
+       asks for, so their gm Rs is near 1 and flicker is not suppressed.
+     - minor
+     - None taken. 0.25 V leaves the fold sources in triode at ss, -40 C,
+       1.62 V (design notes 2.13). The OTA fold, cascodes and mirror give
+       55.3 uVrms at tt, the largest group, which is recorded as the next
+       lever for the stretch goal.
+     - noise bench device list at tt

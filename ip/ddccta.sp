@@ -7,14 +7,14 @@
 * ----------------------------------------------------------------------
 * DDCC bias
 * ----------------------------------------------------------------------
-xnb0   ib_ddcc ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the tails at 0.6 uA/um
+xnb0   ib_ddcc ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of the tails, 5 uA
 xnb1   vbp    ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA into the pfet reference
 xpb1   vbp    vbp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low density keeps vbp above 0.25 V at ss_cold
 
 * pfet cascode gate: replica of the cascodes sitting one resistor drop below vdd
 xnb2   vbpc   ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=4   l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA
 xpb2   vbpc   vbpc    rpc    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same density as the pfet cascodes
-xrb1   vdd    rpc     vss    sky130_fd_pr__res_high_po_0p35 l=99.5 $ 100 kOhm, 0.25 V for the X, Z and OTA sources
+xrb1   vdd    rpc     vss    sky130_fd_pr__res_high_po_0p35 l=99.5 $ 100 kOhm, 0.25 V for the X and Z sources
 
 * nfet cascode gate: replica diode one resistor drop above vss
 xpb3   vbnc   vbp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=4   l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA
@@ -30,13 +30,13 @@ xnb4   vbnf   vbnf    rnf    vss  sky130_fd_pr__nfet_01v8  w=4   l=1   ad=1.16 a
 xrb3   rnf    vss     vss    sky130_fd_pr__res_high_po_0p35 l=109.5 $ 110 kOhm, 0.27 V over the degenerated mirror
 xnb6   vbpg   ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=4   l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA
 xpb6   vbpg   vbpg    rpg    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as pb2
-xrb6   vdd    rpg     vss    sky130_fd_pr__res_high_po_0p35 l=139.4 $ 140 kOhm, 0.35 V, 0.12 V margin on pf at ss_cold
+xrb6   vdd    rpg     vss    sky130_fd_pr__res_high_po_0p35 l=139.4 $ 140 kOhm, 0.35 V, also the OTA fold cascodes
 
 * ----------------------------------------------------------------------
 * DDCC input pairs
 * ----------------------------------------------------------------------
 * y1 and y3 sit on the output side so that x follows y1 - y2 + y3
-xma1   fn     y1      sa1    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion at 20 uA, 2/gm about 3.6 kOhm
+xma1   fn     y1      sa1    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion at 40 uA, 2/gm about 2 kOhm
 xma2   fp     y2      sa2    vss  sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pair A
 xra    sa1    sa2     vss    sky130_fd_pr__res_high_po_0p35 l=6.57 $ 7.5 kOhm, 0.3 V full scale, tail noise goes as its square
 xnta1  sa1    ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=64  l=2   ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 40 uA tail at its headroom floor
@@ -51,7 +51,7 @@ xntb2  sb2    ib_ddcc vss    vss  sky130_fd_pr__nfet_01v8_lvt w=64  l=2   ad=18.
 * ----------------------------------------------------------------------
 * DDCC folded cascode
 * ----------------------------------------------------------------------
-xpf1   fp     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=108 l=1.5 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ 90 uA, 10 uA left for the cascode, short for a small drain on fp
+xpf1   fp     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=108 l=1.5 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ 90 uA, 10 uA left for the cascode
 xpf2   fn     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=108 l=1.5 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ 90 uA
 xpc1   m1     vbpg    fp     vdd  sky130_fd_pr__pfet_01v8  w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrow, little gate on fp and gp for phase margin at ss_lowres
 xpc2   gp     vbpg    fn     vdd  sky130_fd_pr__pfet_01v8  w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
@@ -71,13 +71,14 @@ xrz    cz     vss     vss    sky130_fd_pr__res_high_po_0p35 l=1.6  $ 2.55 kOhm, 
 * X output stage
 * ----------------------------------------------------------------------
 * The sink follows 2 x (9 uA - I(mpr)), so 6 uA flows a side at idle and up
-* to 18 uA is sunk, 0.25 V into R1. The sink ratio is kept at 2 because the d node is the
-* slowest in the loop, and a larger ratio lets it carry most of the drive.
-* Each sink noise current reaches z whole, so the sinks are degenerated to
-* gm Rs of about 3 and still fit the 0.65 V floor at 18 uA.
-xmp    px     gp      vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short, keeps the gp and x poles high
+* to 18 uA is sunk, 0.25 V into R1. The sink ratio is kept at 2 because the
+* d node is the slowest in the loop, and a larger ratio lets it carry most
+* of the drive. Each sink noise current reaches z whole, so the sinks are
+* degenerated to gm Rs of about 3, sized for flicker, and still fit the
+* 0.65 V floor at 18 uA.
+xmp    px     gp      vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um2 against flicker, its noise reaches z
 xpxc   x      vbpc    px     vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, small drain on x
-xmn    nx     d       sn     vss  sky130_fd_pr__nfet_01v8  w=12  l=2   ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 x nd, weak inversion under rsn
+xmn    nx     d       sn     vss  sky130_fd_pr__nfet_01v8  w=12  l=2   ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 x nd, 24 um2 against flicker
 xrsn   sn     vss     vss    sky130_fd_pr__res_high_po_0p35 l=19.1 $ 20 kOhm, 0.12 V at idle, 0.36 V at full sink
 xnxc   x      vbnc    nx     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, small drain on x
 

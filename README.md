@@ -26,37 +26,58 @@ trim_search ──► code[6:0] ──► kit buffers on vccd ──► C1 bank,
 
 The filter obeys D(s) = s² R1 C1 C2 + s C2 + gm, so that
 f0 = sqrt(gm / (R1 C1 C2)) / 2π and Q = sqrt(gm R1 C1 / C2), with
-C1 = C2 = 4 pF, gm = 40 uS and R1 = 25 kOhm.
+R1 = 14.2 kOhm, gm = 60 uS and a node capacitance of 6.7 pF on z and o at
+the trimmed code of the typical part. Two lead MIMs of 0.4 pF, from vin
+and from o into z, cancel the X loop's lag at f0 outside that loop, so
+that the trim does not move with the process and passive corners.
 
 ## 2. Results
 
-The figures below come from one run of `signoff run signoff/biquad.toml`
-on the schematic, made before the DDCCTA was drawn, at the corners of the
-specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap
-high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The code is found at
-27 C and 1.8 V at each corner and then held. They are given in the
-following table.
+The figures below come from one run each of `signoff run
+signoff/biquad.toml` and `signoff run signoff/crossing.toml`, with the
+DDCCTA simulated from its Magic extraction and the bias, banks, followers
+and code buffers on the schematic. signoff labels these runs "on the
+schematic", because not every block is drawn; the run folders hold the
+extracted DDCCTA. The corners of the specification are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
+res and cap low). The code is found at 27 C and 1.8 V at each corner and
+then held. The figures are given in the following table.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.6064 | 1.6141 | 1.5896 | met |
-| f0 at the corner, code held (MHz) | 1.52 to 1.68 | 1.6064 | 1.5875 | 1.5856 | met |
-| Q at the corner | 0.85 to 1.15 | 1.026 | 0.984 | 1.050 | met |
-| Q over 8 mismatch samples, range | 0.85 to 1.15 | 0.996 to 1.040 | 0.944 to 1.006 | 1.025 to 1.060 | met |
-| lp noise, 1 kHz to 2 MHz (uVrms) | 150 | 273 | 235 | 294 | missed, pending |
-| lp THD, 150 mV at 500 kHz (%) | 1.0 | 0.25 | 0.31 | 0.12 | met |
-| worst follower phase margin (deg) | 55 | 65.1 | 65.3 | 62.9 | met |
-| X-loop phase margin (deg) | 55 | 73.7 | 72.6 | 72.2 | met |
-| bias settling after a 1 us or 100 us ramp (us) | 20 | 1.05 | 1.26 | 0.82 | met |
-| idle power (mW) | 1.2 | 1.093 | | | met |
+| trimmed code | | 49 | 12 | 107 | |
+| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5999 | 1.6113 | 1.5903 | met |
+| f0 at the corner, code held (MHz) | 1.52 to 1.68 | 1.5999 | 1.5999 | 1.5731 | met |
+| Q at the corner | 0.85 to 1.15 | 1.014 | 1.007 | 1.016 | met |
+| Q over 8 mismatch samples, range | 0.85 to 1.15 | 0.978 to 1.054 | 0.971 to 1.048 | 0.981 to 1.054 | met |
+| lp noise, 1 kHz to 2 MHz (uVrms) | 150 | 127.2 | 115.0 | 134.0 | met |
+| lp noise, stretch goal (uVrms) | 80 | 127.2 | | | missed, stretch |
+| lp THD, 150 mV at 500 kHz (%) | 1.0 | 0.378 | 0.575 | 0.263 | met |
+| worst follower phase margin (deg) | 55 | 67.1 | 65.8 | 64.2 | met |
+| X-loop phase margin (deg) | 55 | 68.9 | 70.8 | 65.5 | met |
+| bias settling after a 1 us or 100 us ramp (us) | 20 | 1.02 | 1.20 | 0.79 | met |
+| idle power (mW) | 1.2 | 1.172 | | | met |
 
-One trim run (the whole circuit in one transient with trim_search under
-Icarus, then four .ac analyses) took 27.4 s of CPU at tt on this machine
-(`time make`, user time), so the 27 runs of a sign-off fit in CI; the whole
-sign-off run above took about 4 minutes on 8 cores.
-The Python model, the logic bench, the OpenROAD flow and the datasheet are
-not built yet, and their rows stand in
-signoff/pending with the noise row.
+The crossings of process against passives and supply are ss_lowres (ss,
+1.62 V, -40 C, res and cap low), ff_cold (ff, 1.98 V, -40 C, res and cap
+high) and ff_hot_lowv (ff, 1.62 V, 85 C, res and cap low). Their figures
+from the same kind of run are given in the following table.
+
+| row | limit | ss_lowres | ff_cold | ff_hot_lowv | status |
+|---|---|---|---|---|---|
+| trimmed code | | 118 | 6 | 107 | |
+| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5942 | 1.6066 | 1.5903 | met |
+| f0 at the crossing, code held (MHz) | 1.52 to 1.68 | 1.5734 | 1.6308 | 1.5385 | met |
+| Q at the crossing | 0.85 to 1.15 | 0.941 | 1.043 | 0.997 | met |
+| lp noise (uVrms) | 150 | 98.5 | 121.0 | 132.0 | met |
+| worst follower phase margin (deg) | 55 | 57.5 | 72.1 | 64.1 | met |
+| X-loop phase margin (deg) | 55 | 61.8 | 73.1 | 65.2 | met |
+
+THD at ss_cold over 8 fixed-seed mismatch samples (`make thd-mismatch`,
+extracted DDCCTA) is 0.50 to 0.64%. One trim run at tt on the extracted
+DDCCTA (`time make`) took 43.7 s of wall time on this machine. The Python
+model, the logic bench, the OpenROAD flow and the datasheet are not built
+yet, and their rows stand in signoff/pending.
 
 ## 3. DDCCTA layout
 
@@ -69,7 +90,7 @@ not in the netlist.
 
 The devices stand in seven rows of one device type each: resistors, the
 lvt tails and bias, the nfet cascodes, mirrors and X sink, the pfet X stage
-and cascodes, the pfet fold and bias, the lvt input pairs, and the two MIMs.
+and cascodes, the pfet fold and bias, the lvt input pairs, and the MIMs.
 The DDCC pairs, the OTA pair, the X and Z copies with their cascodes and the
 other matched pairs are split into fingers of at most 10 um and interleaved
 ABBA between shorted dummies. Rows are aligned on the right, where the X
@@ -81,33 +102,20 @@ left, and vss is the only net that taps the substrate.
 
 Resistors are split in series only above 28 um. Each piece carries its own
 head resistance in the kit's model (about 0.9 kOhm), which LVS does not
-compare, so the degeneration resistors are drawn whole and side by side.
+compare, so the degeneration resistors are drawn whole and side by side and
+are not interleaved.
 
 The sign-off of the drawn core (`signoff run signoff/ddccta.toml`, extracted
-layout with capacitance only) gave the figures in the following table.
+layout with capacitance only) gave the figures in the following table. Its
+X-loop row runs benches/blocks/ddccta_xloop.sp on the cell.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | DRC violations, KLayout deck and Magic full rules | 0 | 0 | | |
 | LVS against ip/ddccta.sp | match | match | | |
-| area (um2) | | 29805 | | |
-| wiring capacitance (fF) | | 1676 | | |
-| X-loop phase margin, extracted (deg) | 55 | 67.9 | 67.2 | 65.3 |
-| X-loop phase margin, schematic (deg) | 55 | 74.6 | 70.5 | 73.4 |
-
-The schematic margins come from `signoff sim signoff/ddccta.toml xloop
---schematic` on benches/ddccta_xloop.sp. signoff/biquad.toml simulates the
-extracted DDCCTA in every whole-filter bench. With the layout above, one
-`signoff sim signoff/biquad.toml BENCH --samples 0` run for each bench and
-corner gave the figures in the following table, beside the schematic ones
-of Section 2.
-
-| row | limit | tt | ss_cold | ff_hot | tt, schematic |
-|---|---|---|---|---|---|
-| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5970 | 1.6181 | 1.5830 | 1.6064 |
-| Q at the corner | 0.85 to 1.15 | 1.045 | 1.009 | 1.070 | 1.026 |
-| X-loop phase margin (deg) | 55 | 65.4 | 67.2 | 62.2 | 73.7 |
-| lp noise, 1 kHz to 2 MHz (uVrms) | 150 | 277.8 | 238.1 | 299.4 | 273 |
+| area (um2) | | 45529 | | |
+| wiring capacitance (fF) | | 2359 | | |
+| X-loop phase margin, extracted (deg) | 55 | 72.2 | 75.9 | 66.9 |
 
 A plot of the layout, doc/ddccta_layout.png, is written by
 doc/layout_plot.py (`make layout-plot`).
@@ -131,8 +139,8 @@ Makefile):
 
 signoff/biquad.toml holds the locked specification at its three corners.
 signoff/crossing.toml holds the crossings of process against passives and
-supply (ss_lowres, ff_cold and ff_hot_lowv) with the rows that missed
-there. Both include the cells and benches of signoff/benches.toml.
+supply (ss_lowres, ff_cold and ff_hot_lowv) with the rows that missed there
+on the first circuit and the stability rows. Both include the cells and benches of signoff/benches.toml.
 
 The noise, THD and stability decks find the corner's code themselves before
 their analysis. Each runs the tester's successive-approximation search as
@@ -156,11 +164,11 @@ The files of the IP are listed in the following table.
 
 | path | contents |
 |---|---|
-| ip/ddccta.sp | DDCCTA core: two degenerated DDCC pairs, class-AB X stage, cascoded Z copy, degenerated OTA |
+| ip/ddccta.sp | DDCCTA core: two degenerated DDCC pairs, class-AB X stage, cascoded Z copy, common-tail degenerated OTA |
 | ip/bias.sp | beta-multiplier bias with start-up and mirrored outputs |
 | ip/cap_bank.sp | seven-bit MIM trim bank, generated by ip/cap_bank.py |
 | ip/follower.sp | two-stage Miller unity follower with a folded first stage |
-| ip/biquad.sp | top level: R1, the vcm follower and filter, banks, followers, code buffers, wire loads |
+| ip/biquad.sp | top level: R1, the lead MIMs, the vcm follower and filter, banks, followers, code buffers, wire loads |
 | rtl/trim_search.sv | successive-approximation trim search |
 | benches/ | sign-off benches, the tester model and their measurement scripts |
 | benches/tester_target.sp | phase target of the tester's trim flag |
