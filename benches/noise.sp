@@ -4,14 +4,11 @@ lowpass output noise of the biquad
 * ----------------------------------------------------------------------
 .include $ROOT/ip/biquad.sp
 .include $ROOT/benches/dut.sp
-.include $ROOT/benches/tester_target.sp
+.include $ROOT/benches/code_search.sp
 
 * supplies
 vdd  vdd  0 dc {vdd}
 vccd vccd 0 dc {vccd}
-
-* corner temperature, read back by the search
-btemper temper 0 v = temper
 
 * source at mid-rail through 50 Ohm
 vsource source 0 dc 0.9 ac 1
@@ -20,42 +17,6 @@ rsource source vin 50
 .control
 * KLU gives wrong .noise results here, so the sparse solver is used
 option sparse
-
-* corner conditions
-op
-let corner_vdd = v(vdd)
-let corner_vccd = v(vccd)
-let corner_temp = v(temper)
-set corner_vdd = $&corner_vdd
-set corner_vccd = $&corner_vccd
-set corner_temp = $&corner_temp
-
-* trim search at 27 C and 1.8 V, decided as the tester does
-* The target is read into a variable first, because a comparison with a
-* missing vector is only a warning and would pass as false.
-set target = $&phase_target
-alter vdd dc=1.8
-alter vccd dc=1.8
-option temp=27
-foreach bit 0 1 2 3 4 5 6
-  alter vbit$bit dc=0
-end
-set code = 0
-foreach bit 6 5 4 3 2 1 0
-  alter vbit$bit dc=1
-  ac lin 1 1.6e6 1.6e6
-  let phase = ph(v(bp) / v(vin))
-  if phase > $target
-    let code = $code + 2^$bit
-    set code = $&code
-  else
-    alter vbit$bit dc=0
-  end
-end
-echo "trimmed code: $code, held at $corner_vdd V and $corner_temp C"
-alter vdd dc=$corner_vdd
-alter vccd dc=$corner_vccd
-option temp=$corner_temp
 
 * noise at the corner
 noise v(lp) vsource dec 40 1k 2Meg 1

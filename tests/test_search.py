@@ -14,8 +14,8 @@ FIRST = "* corner conditions"
 LAST = "option temp=$corner_temp\n"
 
 # An RC lag of 190 Ohm into code x 1 pF crosses the fixed target of
-# tests/cases/search_target.sp between codes 37 and 38 at 1.6 MHz, so the search must keep code 37. Each bit's plate is
-# joined by a conductance that v(bitK) sets, because an ngspice sw switch
+# tests/cases/search_target.sp between codes 37 and 38 at 1.6 MHz, so the
+# search must keep code 37. Each bit's plate is joined by a conductance that v(bitK) sets, because an ngspice sw switch
 # stayed open in .ac after its control was altered.
 RESISTOR = 190.0
 EXPECTED = 37
@@ -42,8 +42,8 @@ echo "after search $&supply $&core $&temperature"
 """
 
 
-def search_block(name):
-    text = (ROOT / "benches" / f"{name}.sp").read_text()
+def search_block():
+    text = (ROOT / "benches" / "code_search.sp").read_text()
     start = text.index(FIRST)
     return text[start:text.index(LAST, start) + len(LAST)]
 
@@ -85,24 +85,26 @@ def test_expected_code_lies_at_the_target():
 
 
 def test_decks_share_one_search():
-    blocks = {name: search_block(name) for name in DECKS}
-    assert len(set(blocks.values())) == 1
-    assert "ac lin 1 1.6e6 1.6e6" in blocks["noise"]
+    assert "ac lin 1 1.6e6 1.6e6" in search_block()
+    for name in DECKS:
+        text = (ROOT / "benches" / f"{name}.sp").read_text()
+        assert ".include $ROOT/benches/code_search.sp" in text
+        assert "ac lin 1 1.6e6" not in text
 
 
 def test_search_known_answer(tmp_path):
-    code, conditions = run_search(tmp_path, search_block("noise"))
+    code, conditions = run_search(tmp_path, search_block())
     assert code == EXPECTED
     assert conditions == pytest.approx([1.62, -40, 1.62, 1.62, -40])
 
 
 def test_search_with_flag_inverted_walks_away(tmp_path):
-    inverted = search_block("noise").replace("if phase > $target", "if phase < $target")
-    assert inverted != search_block("noise")
+    inverted = search_block().replace("if phase > $target", "if phase < $target")
+    assert inverted != search_block()
     code, _ = run_search(tmp_path, inverted)
     assert code != EXPECTED
 
 
 def test_missing_target_is_an_error(tmp_path):
-    log = ngspice_search(tmp_path, search_block("noise"), target=False)
+    log = ngspice_search(tmp_path, search_block(), target=False)
     assert re.search(r"^\s*Error", log, re.M)

@@ -1,21 +1,13 @@
-lowpass distortion of the biquad
 * ----------------------------------------------------------------------
-* thd.sp -- 150 mV peak at 500 kHz about 0.9 V into vin, lp into 2 pF
+* code_search.sp -- tester's trim search as single-point .ac runs
 * ----------------------------------------------------------------------
-.include $ROOT/ip/biquad.sp
-.include $ROOT/benches/dut.sp
+* Included by the noise, thd and stability decks ahead of their own
+* .control block, which runs at the code that this one leaves in vbit0
+* to vbit6 and at the corner's supply and temperature.
 .include $ROOT/benches/tester_target.sp
-
-* supplies
-vdd  vdd  0 dc {vdd}
-vccd vccd 0 dc {vccd}
 
 * corner temperature, read back by the search
 btemper temper 0 v = temper
-
-* source through 50 Ohm, with ac 1 for the search
-vsource source 0 dc 0.9 ac 1 sin(0.9 0.15 500k)
-rsource source vin 50
 
 .control
 * corner conditions
@@ -53,11 +45,4 @@ echo "trimmed code: $code, held at $corner_vdd V and $corner_temp C"
 alter vdd dc=$corner_vdd
 alter vccd dc=$corner_vccd
 option temp=$corner_temp
-
-* distortion at the corner
-save v(lp) v(xdut.z) v(xdut.o) v(xdut.x) v(vin) v(bp)
-tran 2n 20u 0 4n
-linearize v(lp) v(xdut.z) v(xdut.o) v(xdut.x) v(vin) v(bp)
-wrdata thd_probe.data v(lp) v(xdut.z) v(xdut.o) v(xdut.x) v(vin) v(bp)
 .endc
-.end

@@ -145,8 +145,10 @@ on the first circuit and the stability rows. Both include the cells and benches 
 The noise, THD and stability decks find the corner's code themselves before
 their analysis. Each runs the tester's successive-approximation search as
 single-point .ac runs at 27 C and 1.8 V, then restores the corner's supply
-and temperature and prints the code that it holds. The tester's phase
-target is kept in benches/tester_target.sp, which the trim bench reads too.
+and temperature and prints the code that it holds. The search is one
+.control block in benches/code_search.sp, which each deck includes. The
+tester's phase target is kept in benches/tester_target.sp, which the trim
+bench reads too.
 
 One bench at one corner, while working:
 
@@ -172,6 +174,7 @@ The files of the IP are listed in the following table.
 | rtl/trim_search.sv | successive-approximation trim search |
 | benches/ | sign-off benches, the tester model and their measurement scripts |
 | benches/tester_target.sp | phase target of the tester's trim flag |
+| benches/code_search.sp | trim search of the noise, thd and stability decks |
 | benches/blocks/ | block benches, run by tools/blocksim |
 | tools/ | corner headers and run folders for runs outside signoff (tools/rundeck.sh) |
 | layout/ddccta.tcl | Magic script that draws the DDCCTA from the kit's generators |
