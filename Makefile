@@ -8,8 +8,10 @@ BLOCKS   := ddccta_dc ddccta_ota ddccta_xloop ddccta_noise bias_dc bias_startup 
 WHOLE    := trim thd stability startup noise
 RECORDS  := doc/records
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+comma    := ,
+space    := $(empty) $(empty)
 
-.PHONY: trim test pytest views logic layout layout-plot blocks crossing thd-mismatch clean
+.PHONY: trim test pytest views logic layout layout-plot blocks crossing thd-mismatch model-parameters model-records clean
 
 # trim search of the whole circuit at typical
 trim:
@@ -71,6 +73,19 @@ thd-mismatch:
 	  cat build/signoff/biquad.sim.thd/spec/thd/ss_cold_sample_$$sample/post.log 2>/dev/null || echo 'no result'; \
 	done >> $(RECORDS)/thd_mismatch_ss_cold.txt
 	cat $(RECORDS)/thd_mismatch_ss_cold.txt
+
+# model parameters of every corner and crossing, from sign-off runs of the
+# model and noise benches, written to model/parameters
+model-parameters:
+	signoff sim $(CONFIG) model noise --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/records/biquad
+	signoff sim signoff/crossing.toml model noise --corner $(subst $(space),$(comma),$(CROSSING)) --samples 0 -j 1 --out build/records/crossing
+	python3 model/records.py parameters build/records
+
+# trim replay, f0 drift and noise by source from the model, recorded
+model-records:
+	python3 model/records.py replay
+	python3 model/records.py drift
+	python3 model/records.py noise
 
 clean:
 	rm -rf build

@@ -1,0 +1,226 @@
+# ----------------------------------------------------------------------
+# netlist.py -- capacitors, R1 and the port deck from the netlists
+# ----------------------------------------------------------------------
+import pathlib
+import re
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOP = ROOT / "ip" / "biquad.sp"
+BITS = 7
+
+# off-state drain load of a bank switch per um of width, the estimate of
+# ip/cap_bank.py at typical
+SWITCH_OFF_PER_UM = 0.95e-15
+
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text):
+    """A SPICE number with its scale letter (20f, 1.5k, 2meg)."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[fpnumk]?)", text.strip().lower())
+    if not match:
+        raise NetlistError(f"unreadable value '{text}'")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def subckt_lines(text, name):
+    """Instance lines of one .subckt, comments dropped and continuations joined."""
+    lines, inside = [], False
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+            continue
+        if inside and head == ".ends":
+            return lines
+        if not inside or head.startswith("*"):
+            continue
+        if head == "+" or line.lstrip().startswith("+"):
+            if not lines:
+                raise NetlistError(f"{name}: continuation before any line")
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    raise NetlistError(f"no complete .subckt {name}")
+
+
+def instances(text, name):
+    """name -> (nets and model words, parameters) of every line of a .subckt."""
+    table = {}
+    for line in subckt_lines(text, name):
+        words = line.split()
+        params = {}
+        plain = []
+        for word in words[1:]:
+            if "=" in word:
+                key, _, setting = word.partition("=")
+                params[key.lower()] = setting
+            else:
+                plain.append(word.lower())
+        table[words[0].lower()] = (plain, params)
+    return table
+
+
+# ----------------------------------------------------------------------
+# kit capacitance
+# ----------------------------------------------------------------------
+def kit_mim(header_text):
+    """(ca in F/um^2, dw in um) of cap_mim_m3_1 at the corner that a header includes."""
+    match = re.search(r"^\.include\s+(\S*parameters_cap_\w+\.spice)", header_text, re.M)
+    if not match:
+        raise NetlistError("the header includes no parameters_cap file")
+    path = pathlib.Path(match.group(1))
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such file")
+    text = path.read_text()
+    terms = {}
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        found = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*({NUMBER})\s*\}}",
+                          text, re.M)
+        if not found:
+            raise NetlistError(f"{path}: {name} missing or unreadable")
+        terms[name] = float(found.group(1)) + float(found.group(2))
+    ca, dw = terms["sw_cap_mim_ca"], terms["sw_cap_mim_dw"] * 1e6
+    if not (1e-15 < ca < 3e-15 and 0 <= dw < 0.5):
+        raise NetlistError(f"{path}: ca {ca} or dw {dw} out of range")
+    return ca, dw
+
+
+def mim(params, kit):
+    ca, dw = kit
+    return ca * (value(params["w"]) + dw) * (value(params["l"]) + dw)
+
+
+# ----------------------------------------------------------------------
+# trim bank
+# ----------------------------------------------------------------------
+def bank(netlist_text, kit):
+    """Fixed capacitance, and per bit its MIM and its bottom-plate load."""
+    table = instances(netlist_text, "cap_bank")
+    fixed = 0.0
+    bits = [{"mim": 0.0, "plate": 0.0} for _ in range(BITS)]
+    for name, (nets, params) in table.items():
+        model = nets[-1] if nets else ""
+        if "cap_mim" in model and nets[1] == "vss":
+            fixed += mim(params, kit)
+        elif "cap_mim" in model:
+            bit = _bit(nets[1], name)
+            bits[bit]["mim"] += mim(params, kit)
+        elif name.startswith("c") and nets[1] == "vss" and nets[0] == "top":
+            fixed += value(nets[2])
+        elif name.startswith("c"):
+            bits[_bit(nets[0], name)]["plate"] += value(nets[2])
+        elif "nfet" in model:
+            bits[_bit(nets[0], name)]["plate"] += SWITCH_OFF_PER_UM * value(params["w"])
+        else:
+            raise NetlistError(f"cap_bank: unexpected line {name}")
+    if fixed <= 0 or any(bit["mim"] <= 0 or bit["plate"] <= 0 for bit in bits):
+        raise NetlistError("cap_bank: a bit or the fixed plate is missing")
+    return fixed, bits
+
+
+def _bit(net, name):
+    match = re.fullmatch(r"plate(\d)", net)
+    if not match or int(match.group(1)) >= BITS:
+        raise NetlistError(f"cap_bank: {name} is on no bit plate ({net})")
+    return int(match.group(1))
+
+
+def bank_capacitance(code, fixed, bits):
+    """Bank C at a code: an on bit adds its MIM, an off bit its MIM in series with its plate load."""
+    if not 0 <= code < 2 ** BITS:
+        raise NetlistError(f"code {code} out of range")
+    total = fixed
+    for k, bit in enumerate(bits):
+        on = code >> k & 1
+        total += bit["mim"] if on else bit["mim"] * bit["plate"] / (bit["mim"] + bit["plate"])
+    return total
+
+
+# ----------------------------------------------------------------------
+# top level
+# ----------------------------------------------------------------------
+def top_capacitors(top_text, kit):
+    """Lead MIMs and the estimated wire loads at z and o."""
+    table = instances(top_text, "biquad")
+    try:
+        lead_in, lead_out = table["xclead1"], table["xclead2"]
+        wire_z, wire_o = table["cw_z"], table["cw_o"]
+    except KeyError as missing:
+        raise NetlistError(f"biquad: no {missing}") from None
+    if lead_in[0][:2] != ["vin", "z"] or lead_out[0][:2] != ["o", "z"]:
+        raise NetlistError("biquad: lead MIMs are not vin to z and o to z")
+    return {"lead_in": mim(lead_in[1], kit), "lead_out": mim(lead_out[1], kit),
+            "wire_z": value(wire_z[0][2]), "wire_o": value(wire_o[0][2])}
+
+
+# Each edit must match exactly once, so that a changed top level stops the
+# model rather than leaving it on a stale deck.
+PORT_EDITS = {
+    "xcore": (["vin", "z", "o", "x", "x", "z", "o"], ["y1", "y2", "y3", "x", "x", "zc", "oc"]),
+    "xfbp": (["z", "bp"], ["zbp", "bp"]),
+    "xflp": (["o", "lp"], ["olp", "lp"]),
+    "xr1": (["x", "vcm_buf"], ["x", "r1m"]),
+}
+PORT_DROPPED = ("xbank1", "xbank2", "xclead1", "xclead2", "cw_z", "cw_o", "cw_vin")
+
+
+def port_body(top_text):
+    """The top level with z and o opened for forcing, banks and lead MIMs removed."""
+    lines = subckt_lines(top_text, "biquad")
+    body, edited = [], set()
+    for line in lines:
+        words = line.split()
+        name = words[0].lower()
+        if name in PORT_DROPPED or name.startswith("xbuf") or name.startswith("cw_code"):
+            continue
+        if name in PORT_EDITS:
+            old, new = PORT_EDITS[name]
+            if [word.lower() for word in words[1:1 + len(old)]] != old:
+                raise NetlistError(f"biquad: {name} is not on {' '.join(old)}")
+            words[1:1 + len(old)] = new
+            edited.add(name)
+        body.append(" ".join(words))
+    missing = sorted(set(PORT_EDITS) - edited)
+    dropped = {line.split()[0].lower() for line in lines}
+    missing += [name for name in PORT_DROPPED if name not in dropped]
+    if missing:
+        raise NetlistError(f"biquad: no {', '.join(missing)}")
+    return body
+
+
+# The noise deck keeps every source of the port deck but R1, the vcm
+# follower and the OTA reference, whose noise the model adds on its own.
+NOISE_EDITS = dict(PORT_EDITS, xcore=(PORT_EDITS["xcore"][0] + ["vcm_rc"], PORT_EDITS["xcore"][1] + ["refq"]),
+                   xr1=(["x", "vcm_buf"], ["rload", "vcm_buf"]))
+
+
+def noise_body(top_text):
+    """The port deck's top level with R1 lifted off x and the OTA reference freed."""
+    lines = subckt_lines(top_text, "biquad")
+    body, edited = [], set()
+    for line in lines:
+        words = line.split()
+        name = words[0].lower()
+        if name in PORT_DROPPED or name.startswith("xbuf") or name.startswith("cw_code"):
+            continue
+        if name in NOISE_EDITS:
+            old, new = NOISE_EDITS[name]
+            if [word.lower() for word in words[1:1 + len(old)]] != old:
+                raise NetlistError(f"biquad: {name} is not on {' '.join(old)}")
+            words[1:1 + len(old)] = new
+            edited.add(name)
+        body.append(" ".join(words))
+    missing = sorted(set(NOISE_EDITS) - edited)
+    if missing:
+        raise NetlistError(f"biquad: no {', '.join(missing)}")
+    return body
