@@ -26,11 +26,17 @@ pytest:
 views:
 	python3 ip/cap_bank.py --check
 
-# self-checking trim_search bench in Icarus
+# self-checking trim_search benches in Icarus, on a threshold flag and on
+# the model's flag tables
+# benches/logic.py exits 0 with failures counted, so its figures are tested here.
 logic:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/trim_search_tb.vvp rtl/trim_search.sv benches/blocks/trim_search_tb.sv
 	vvp -n build/logic/trim_search_tb.vvp
+	SIGNOFF_DIR=build/logic python3 benches/logic.py > build/logic/figures.txt; \
+	  status=$$?; cat build/logic/figures.txt; test $$status -eq 0
+	grep -qx 'failures = 0' build/logic/figures.txt
+	grep -qx 'unknown_outputs = 0' build/logic/figures.txt
 
 # DDCCTA layout from the kit's generators, sized from ip/ddccta.sp
 # The GDS is removed first, so a script that stops early fails here.
