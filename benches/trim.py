@@ -101,6 +101,7 @@ vselect select 0 dc 1
 option temp={trim_temp}
 save v(vin) v(bp) v(done_analog) v(busy_analog) {save_code} v(xtester.vin_i) v(xtester.vin_q) v(xtester.bp_i) v(xtester.bp_q)
 tran 5n {stop}u 0 10n
+wrdata trim_code.data {save_code} v(done_analog)
 {find_code}
 meas tran done_end find v(done_analog) at={read_code}u
 meas tran vin_i find v(xtester.vin_i) at={read_correlation}u

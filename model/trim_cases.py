@@ -1,27 +1,29 @@
 # ----------------------------------------------------------------------
-# trim_cases.py -- flag tables of the trim search bench
+# trim_cases.py -- flag tables of the model for the logic bench
 # ----------------------------------------------------------------------
-# Synthetic threshold tables stand in here until the filter model's own
-# tables take their place, with the same cases() interface.
+import dataclasses
 
-CODES = 128
+from model import records, search
 
-THRESHOLDS = [
-    ("tt",       49),
-    ("ss_cold",  12),
-    ("ff_hot",   107),
-    ("low_end",  None),
-    ("high_end", 127),
-]
+CORNERS = records.CORNERS
+
+# Parts with R far outside the kit's corners, gm following 1/R as the
+# bias makes it, so that the search must end at either end of the range.
+BEYOND = (("res_far_high", 1.6), ("res_far_low", 0.6))
 
 
-def threshold_flags(threshold):
-    """Flag 1 up to the threshold code, 0 above it; None gives 0 everywhere."""
-    if threshold is None:
-        return [0] * CODES
-    return [1 if code <= threshold else 0 for code in range(CODES)]
+def case(name, core, loads):
+    table = search.flags(core, loads)
+    return name, table, search.nearest_code(core, loads)
 
 
 def cases():
-    return [(name, threshold_flags(threshold), 0 if threshold is None else threshold)
-            for name, threshold in THRESHOLDS]
+    """(name, flag at every code, the model's best code) at the trim condition."""
+    result = []
+    for corner in CORNERS:
+        core, loads = records.model_at(records.load(corner), "trim")
+        result.append(case(corner, core, loads))
+    core, loads = records.model_at(records.load("tt"), "trim")
+    for name, scale in BEYOND:
+        result.append(case(name, dataclasses.replace(core, r1=core.r1 * scale, gm=core.gm / scale), loads))
+    return result
