@@ -9,7 +9,7 @@ WHOLE    := trim thd stability startup noise
 RECORDS  := doc/records
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: trim test pytest views logic layout layout-plot blocks crossing thd-mismatch clean
+.PHONY: trim test pytest views logic layout layout-plot flow blocks crossing thd-mismatch clean
 
 # trim search of the whole circuit at typical
 trim:
@@ -42,6 +42,10 @@ layout:
 # plot of the layout for the documents
 layout-plot: layout
 	klayout -zz -r doc/layout_plot.py
+
+# stock OpenROAD flow of trim_search, with its routing and slack figures
+flow:
+	env -u SIGNOFF_DIR python3 benches/flow.py
 
 # block benches at typical
 blocks:

@@ -76,8 +76,8 @@ from the same kind of run are given in the following table.
 THD at ss_cold over 8 fixed-seed mismatch samples (`make thd-mismatch`,
 extracted DDCCTA) is 0.50 to 0.64%. One trim run at tt on the extracted
 DDCCTA (`time make`) took 43.7 s of wall time on this machine. The Python
-model, the logic bench, the OpenROAD flow and the datasheet are not built
-yet, and their rows stand in signoff/pending.
+model, the logic bench and the datasheet are not built yet, and their rows
+stand in signoff/pending.
 
 ## 3. DDCCTA layout
 
@@ -120,7 +120,38 @@ X-loop row runs benches/blocks/ddccta_xloop.sp on the cell.
 A plot of the layout, doc/ddccta_layout.png, is written by
 doc/layout_plot.py (`make layout-plot`).
 
-## 4. Use
+## 4. Trim search on sky130hd
+
+rtl/trim_search.sv is placed and routed by the stock OpenROAD-flow-scripts
+flow on sky130hd, configured in flow/config.mk and flow/constraint.sdc. The
+flow reads the SystemVerilog through Yosys's slang frontend and repairs
+timing at two library corners, slow (ss, 1.60 V, 100 C) and fast (ff,
+1.95 V, -40 C). The die is 60 um by 60 um.
+
+The clock on clk has a period of 10 ns, far shorter than the tester's
+4 us. Inputs and outputs are given 20% of the period outside the block,
+and every cell and net delay is derated by 5% early and late. benches/flow.py
+runs the flow, then times the final routed layout with its extracted
+parasitics at both corners (flow/figures.tcl) and prints the worst setup
+and hold slack over the two. Routing violations are the DRC markers that
+detailed routing leaves in the final database plus the nets that fail the
+antenna check.
+
+One run of `signoff sim signoff/biquad.toml flow --corner tt` gave the
+figures in the following table. The flow took about 75 s on 2 cores.
+
+| figure | limit | slow | fast | judged |
+|---|---|---|---|---|
+| routing and antenna violations | 0 | | | 0 |
+| worst setup slack (ns) | 0 | 5.298 | 6.993 | 5.298 |
+| worst hold slack (ns) | 0 | 0.901 | 0.213 | 0.213 |
+| cells, without fill and taps | | | | 95 |
+| core utilization | | | | 45% |
+
+Both corners are timed with the flow's one nominal extraction (OpenRCX
+with the platform's rules), so no RC corner is applied.
+
+## 5. Use
 
 The sign-off command `signoff` must be installed on the machine; it is a tool
 that the project needs, not part of it. Only a run whose last line reads
@@ -150,6 +181,11 @@ and temperature and prints the code that it holds. The search is one
 tester's phase target is kept in benches/tester_target.sp, which the trim
 bench reads too.
 
+The stock flow of the trim search, with its figures (run folder
+build/flow):
+
+    make flow
+
 One bench at one corner, while working:
 
     signoff sim signoff/biquad.toml noise --corner ss_cold --samples 0
@@ -160,7 +196,7 @@ Longer runs are make targets whose output is recorded under doc/records:
 ff_cold and ff_hot_lowv, and `make thd-mismatch` runs THD over 8
 fixed-seed mismatch samples at ss_cold.
 
-## 5. Files
+## 6. Files
 
 The files of the IP are listed in the following table.
 
@@ -172,6 +208,10 @@ The files of the IP are listed in the following table.
 | ip/follower.sp | two-stage Miller unity follower with a folded first stage |
 | ip/biquad.sp | top level: R1, the lead MIMs, the vcm follower and filter, banks, followers, code buffers, wire loads |
 | rtl/trim_search.sv | successive-approximation trim search |
+| flow/config.mk | stock OpenROAD flow of trim_search on sky130hd |
+| flow/constraint.sdc | clock, port delays and derate of trim_search |
+| flow/figures.tcl | routing and slack figures of the final layout |
+| benches/flow.py | runs the flow and prints its judged figures |
 | benches/ | sign-off benches, the tester model and their measurement scripts |
 | benches/tester_target.sp | phase target of the tester's trim flag |
 | benches/code_search.sp | trim search of the noise, thd and stability decks |
