@@ -11,7 +11,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 comma    := ,
 space    := $(empty) $(empty)
 
-.PHONY: trim test pytest views logic layout layout-plot blocks crossing thd-mismatch model-parameters model-records clean
+.PHONY: trim test pytest views logic layout layout-plot flow blocks crossing thd-mismatch model-parameters model-records clean
 
 # trim search of the whole circuit at typical
 trim:
@@ -50,6 +50,10 @@ layout:
 # plot of the layout for the documents
 layout-plot: layout
 	klayout -zz -r doc/layout_plot.py
+
+# stock OpenROAD flow of trim_search, with its routing and slack figures
+flow:
+	env -u SIGNOFF_DIR python3 benches/flow.py
 
 # block benches at typical
 blocks:
