@@ -574,3 +574,24 @@ resistor moved the OTA's gain and the sink mirror ratio (1.93 to 1.69),
 and the trim at ss_cold reached 1.6258 MHz. Only resistors longer than
 28 um are split, and the others are drawn whole and side by side, so the
 degeneration resistors of the pairs are not interleaved.
+
+7. Filter model
+===============
+
+7.1 OTA gm read as 51 pS
+------------------------
+
+The first port deck of the model left vin floating on its wire load after
+the lead MIMs were removed, so the operating point failed, ngspice fell
+back to a transient operating point and the OTA read 51 pS against 62 uS.
+The wire load of vin is dropped from the port deck, and the model fails on
+any gmin or source stepping failure or singular matrix in its logs.
+
+7.2 X-loop time constant 0.6% short
+-----------------------------------
+
+Each time constant was read from the phase at 1.6 MHz against the phase
+at 10 kHz, divided by the angular frequency at 1.6 MHz. The phase at
+10 kHz is not zero, so tau came out short by the ratio of the two
+frequencies (4.969 ns for 5 ns in the known-answer test). The difference
+of the two angular frequencies is now the divisor.

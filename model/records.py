@@ -21,13 +21,23 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "ss_lowres", "ff_cold", "ff_hot_lowv")
 DRIFT_TEMPS = (-40.0, 0.0, 27.0, 60.0, 85.0)
 DRIFT_VDD = 1.8
 GROUPS = {
-    "R1 and its return":   ("r1", "r1_f0_re", "r1_f0_im"),
-    "gm":                  ("gm", "tau_gm"),
-    "tracking and Rx":     ("beta1", "beta2", "beta3", "alpha", "rx"),
-    "X loop":              ("tau_x", "c_x"),
-    "port capacitance":    ("c_z", "c_o", "c_y2", "c_y3", "c_bp_in", "c_lp_in"),
-    "output conductance":  ("g_z", "g_o"),
-    "followers":           ("gain_bp", "tau_bp", "gain_lp", "tau_lp", "gain_hp", "tau_hp"),
+    "r1":        ("r1", "r1_f0_re", "r1_f0_im"),
+    "gm":        ("gm", "tau_gm"),
+    "tracking":  ("beta1", "beta2", "beta3", "alpha", "rx"),
+    "x_loop":    ("tau_x", "c_x"),
+    "port_c":    ("c_z", "c_o", "c_y2", "c_y3", "c_bp_in", "c_lp_in"),
+    "g_out":     ("g_z", "g_o"),
+    "followers": ("gain_bp", "tau_bp", "gain_lp", "tau_lp", "gain_hp", "tau_hp"),
+}
+GROUP_NAMES = {
+    "r1":          "R1 with the vcm follower's output impedance",
+    "gm":          "OTA gm and its excess phase",
+    "tracking":    "beta1 to beta3, alpha and Rx",
+    "x_loop":      "X-loop time constant and the capacitance at x",
+    "port_c":      "capacitance of the z and o ports, y2, y3 and the follower inputs",
+    "g_out":       "output conductances at z and o",
+    "followers":   "gains and poles of the followers",
+    "interaction": "total less the sum of the groups",
 }
 NOISE_NAMES = {
     "ddccta_z":     "DDCCTA, bias and x loads, at z",
@@ -158,11 +168,11 @@ def drift():
         base, rows = drift_terms(record)
         names = list(GROUPS) + ["interaction"]
         lines.append(f"{corner}, code {record['code']}, f0 at 27 C {base / 1e6:.4f} MHz")
-        lines.append(f"{'temp C':>7}{'total':>8}" + "".join(f"{name[:12]:>13}" for name in names))
+        lines.append(f"{'temp C':>7}{'total':>8}" + "".join(f"{name:>12}" for name in names))
         for temp, total, terms in rows:
-            lines.append(f"{temp:>7.0f}{total:>8.3f}" + "".join(f"{terms[name]:>13.3f}" for name in names))
+            lines.append(f"{temp:>7.0f}{total:>8.3f}" + "".join(f"{terms[name]:>12.3f}" for name in names))
         lines.append("")
-    lines.append("Columns: " + ", ".join(names) + ".")
+    lines += [f"{name:<12}{text}" for name, text in GROUP_NAMES.items()]
     write("model_f0_drift.txt", lines)
 
 

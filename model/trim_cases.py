@@ -12,9 +12,22 @@ CORNERS = records.CORNERS
 BEYOND = (("res_far_high", 1.6), ("res_far_low", 0.6))
 
 
+class CaseError(Exception):
+    pass
+
+
 def case(name, core, loads):
+    """The best code is the highest code whose flag is raised, 0 when none is.
+
+    That is the code closest to the tester's phase target from below. The
+    code of the model's f0 nearest 1.6 MHz can differ from it by a code or
+    two where the core's lag differs from the typical part's.
+    """
     table = search.flags(core, loads)
-    return name, table, search.nearest_code(core, loads)
+    if any(later > earlier for earlier, later in zip(table, table[1:])):
+        raise CaseError(f"{name}: the model's flags do not fall once with the code")
+    raised = [code for code, flag in enumerate(table) if flag]
+    return name, table, max(raised, default=0)
 
 
 def cases():

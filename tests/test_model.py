@@ -243,3 +243,66 @@ def test_found_code_reading():
         model_f0.found_code("no search here\n")
     with pytest.raises(measure.MeasureError):
         model_f0.found_code("trimmed code: 130, held at 1.8 V and 27 C\n")
+
+
+# ----------------------------------------------------------------------
+# noise and search
+# ----------------------------------------------------------------------
+def test_transimpedance_at_low_frequency():
+    biquad = Biquad(Core(gm=GM, r1=R1), 6e-12, 6e-12)
+    assert biquad.transimpedance(1.0, "z")[0] == pytest.approx(-R1, rel=1e-6)
+    assert biquad.transimpedance(1.0, "o")[0] == pytest.approx(1 / GM, rel=1e-6)
+
+
+def test_noise_shares_known_answers():
+    from model.biquad import BOLTZMANN, integrated
+    biquad = Biquad(Core(gm=GM, r1=R1), 6e-12, 6e-12)
+    freq = np.linspace(10.0, 1000.0, 50)
+    zero = np.zeros(freq.size)
+    sources = {"freq": freq, "ddccta_z": zero, "ddccta_o": zero, "vcm_follower": zero,
+               "reference": zero, "lp_follower": np.full(freq.size, 10e-9)}
+    shares = biquad.noise(sources, 27.0)
+    assert integrated(freq, shares["lp_follower"]) == pytest.approx(10e-9 * math.sqrt(990.0), rel=1e-9)
+    # far below f0, R1's noise current appears as 4kT R1 at lp
+    assert shares["r1"][0] == pytest.approx(4 * BOLTZMANN * 300.15 * R1, rel=1e-4)
+    assert np.all(shares["ddccta_z"] == 0)
+
+
+def test_noise_files_must_be_whole(tmp_path):
+    for name in blocks.NOISE_OUTPUTS:
+        rows = "".join(f"{1e3 * 1.5 ** k:.6e} 1.0e-08\n" for k in range(12))
+        (tmp_path / f"noise_{name}.data").write_text(rows)
+    found = blocks.read_noise(tmp_path)
+    assert len(found["freq"]) == 12 and found["lp_follower"][0] == pytest.approx(1e-8)
+    (tmp_path / "noise_reference.data").write_text("1.0e3 -1.0e-08\n" * 12)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_noise(tmp_path)
+    (tmp_path / "noise_reference.data").write_text("1.0e3 garbled\n" * 12)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_noise(tmp_path)
+    (tmp_path / "noise_reference.data").unlink()
+    with pytest.raises(blocks.BlockError):
+        blocks.read_noise(tmp_path)
+
+
+def test_search_ends_on_the_last_raised_flag():
+    from model import search
+    for answer in (0, 1, 49, 64, 126, 127):
+        table = [1 if code <= answer else 0 for code in range(128)]
+        assert search.search(table) == answer
+    assert search.search([0] * 128) == 0
+    assert search.search([1] * 128) == 127
+
+
+def test_flags_follow_f0_against_the_target():
+    from model import search
+    core = Core(gm=GM, r1=R1, tau_bp=3e-9)
+    bits = [{"mim": 36e-15 * 2 ** k, "plate": 1.4e-15 * 2 ** k} for k in range(7)]
+    loads = Loads(fixed=4.0e-12, bits=bits)
+    table = search.flags(core, loads)
+    assert all(a >= b for a, b in zip(table, table[1:]))
+    code = search.search(table)
+    f0 = Biquad.at_code(core, loads, code).f0()
+    assert 1.58e6 < f0 < 1.62e6
+    assert abs(code - search.nearest_code(core, loads)) <= 1
+    assert search.phase_target() == pytest.approx(-0.0395, abs=1e-6)
