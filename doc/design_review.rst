@@ -240,10 +240,12 @@ named.
    * - R13
      - A model without the X loop misplaces the bp peak by 1.7 to 2.5%.
      - fatal to model_f0
-     - Not built yet: the model stands in signoff/pending. The review of
-       the sizing changes adds that the model must book the lead MIMs per
-       node (two at z, one at o), or its |bp| peak sits about 3% high.
-     - row model_f0 (pending)
+     - The model takes tau_x and the capacitance at x from a port run of
+       the core in place at the same corner, writes the lead MIMs as
+       capacitors between their nodes (two at z, one at o), and takes f0
+       at the peak of its own |bp| through the bp follower's pole. Its
+       error is 0.16 to 0.30% over the corners and crossings.
+     - row model_f0 (model bench); doc/records/model_trim_replay.txt
    * - R14
      - A lead across R1 sized as tau_x / R1 puts the x pole under the X
        loop's crossover.

@@ -75,9 +75,30 @@ from the same kind of run are given in the following table.
 
 THD at ss_cold over 8 fixed-seed mismatch samples (`make thd-mismatch`,
 extracted DDCCTA) is 0.50 to 0.64%. One trim run at tt on the extracted
-DDCCTA (`time make`) took 43.7 s of wall time on this machine. The Python
-model, the logic bench and the datasheet are not built yet, and their rows
-stand in signoff/pending.
+DDCCTA (`time make`) took 43.7 s of wall time on this machine.
+
+The Python model in model/ takes its parameters from a port run of the
+core in place at the same corner (model/blocks.py) and its capacitors from
+the netlists. The model bench (`signoff sim signoff/biquad.toml model`)
+compares its f0 with the whole circuit's .ac at the code that the corner's
+search finds. Its errors are given in the following table, from the runs
+of `make model-parameters` (extracted DDCCTA).
+
+| corner | code | model f0 (MHz) | transistor f0 (MHz) | error (%) | limit (%) |
+|---|---|---|---|---|---|
+| tt | 49 | 1.5954 | 1.5986 | 0.20 | 2 |
+| ss_cold | 12 | 1.5944 | 1.5979 | 0.22 | 2 |
+| ff_hot | 107 | 1.5698 | 1.5723 | 0.16 | 2 |
+| ss_lowres | 118 | 1.5693 | 1.5724 | 0.20 | |
+| ff_cold | 6 | 1.6240 | 1.6288 | 0.30 | |
+| ff_hot_lowv | 107 | 1.5352 | 1.5376 | 0.16 | |
+
+The model's own search finds the transistors' code at all six, and its lp
+noise by source sums to within 0.2 uVrms of the noise bench
+(doc/records/model_noise.txt). The logic bench
+(`signoff sim signoff/biquad.toml logic`) runs rtl/trim_search.sv in Icarus
+on the model's flag tables of the six corners and of two parts beyond the
+code range, and gave 0 failures and 0 unknown outputs.
 
 ## 3. DDCCTA layout
 
@@ -194,7 +215,12 @@ One bench at one corner, while working:
 Longer runs are make targets whose output is recorded under doc/records:
 `make crossing` runs every block and whole-filter bench at ss_lowres,
 ff_cold and ff_hot_lowv, and `make thd-mismatch` runs THD over 8
-fixed-seed mismatch samples at ss_cold.
+fixed-seed mismatch samples at ss_cold. `make model-parameters` runs the
+model and noise benches at every corner and crossing, adds the model's
+temperature and noise runs in the same folders, and writes
+model/parameters. `make model-records` then writes the trim search
+replayed over all 128 codes, the f0 drift from -40 to 85 C term by term
+and the lp noise by source from those parameters.
 
 ## 6. Files
 
@@ -212,6 +238,12 @@ The files of the IP are listed in the following table.
 | flow/constraint.sdc | clock, port delays and derate of trim_search |
 | flow/figures.tcl | routing and slack figures of the final layout |
 | benches/flow.py | runs the flow and prints its judged figures |
+| model/biquad.py | filter model: port equations, f0, Q, responses and lp noise by source |
+| model/blocks.py, model/netlist.py | port and noise runs of the core in place, capacitors from the netlists |
+| model/search.py, model/trim_cases.py | tester flag and search on the model, flag tables of the logic bench |
+| model/records.py | model parameters (model/parameters, generated) and records |
+| benches/model_f0.py | model bench: model f0 against the whole circuit |
+| benches/logic.py | logic bench: trim_search testbench on the model's flag tables |
 | benches/ | sign-off benches, the tester model and their measurement scripts |
 | benches/tester_target.sp | phase target of the tester's trim flag |
 | benches/code_search.sp | trim search of the noise, thd and stability decks |
