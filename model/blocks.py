@@ -96,22 +96,27 @@ def write_deck(folder, header, netlist_path, conditions, top_text):
     body = "\n".join(netlist.port_body(top_text))
     text = DECK.format(header=header, netlist=netlist_path, body=body, vdd=conditions[0][2], vcm=VCM,
                        runs=_run_lines(conditions))
-    path = pathlib.Path(folder) / "ports.sp"
-    path.write_text(text)
-    return path
+    (pathlib.Path(folder) / "ports.sp").write_text(text)
 
 
 def simulate(folder, header, netlist_path, conditions, top_text):
     folder = pathlib.Path(folder)
-    deck = write_deck(folder, header, netlist_path, conditions, top_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ports.log").write_text(log)
-    if result.returncode != 0 or "ports finished" not in log:
-        raise BlockError(f"ngspice did not finish the port deck; see {folder / 'ports.log'}")
-    if re.search(r"stepping failed|singular matrix|^\s*error", log, re.M | re.I):
-        raise BlockError(f"no clean operating point in the port deck; see {folder / 'ports.log'}")
+    write_deck(folder, header, netlist_path, conditions, top_text)
+    log = run_deck(folder, "ports")
     return read_ports(log, [condition for condition, _, _ in conditions])
+
+
+def run_deck(folder, name):
+    """ngspice on NAME.sp in the folder; the log must end the run cleanly."""
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or f"{name} finished" not in log:
+        raise BlockError(f"ngspice did not finish {name}.sp; see {folder / name}.log")
+    # a failed operating point falls back to a transient one without an error
+    if re.search(r"stepping failed|singular matrix|^\s*error", log, re.M | re.I):
+        raise BlockError(f"no clean operating point in {name}.sp; see {folder / name}.log")
+    return log
 
 
 PORT_LINE = re.compile(r"^port\s+(\w+)\s+(\w+)\s+(low|f0)\s+(\w+)\s+(\S+)\s+(\S+)\s*$")
@@ -302,13 +307,7 @@ def simulate_noise(folder, header, netlist_path, temp, vdd, r1, top_text):
     (folder / "noise.sp").write_text(text)
     for name in NOISE_OUTPUTS:
         (folder / f"noise_{name}.data").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "noise.log").write_text(log)
-    if result.returncode != 0 or "noise finished" not in log:
-        raise BlockError(f"ngspice did not finish the noise deck; see {folder / 'noise.log'}")
-    if re.search(r"stepping failed|singular matrix|^\s*error", log, re.M | re.I):
-        raise BlockError(f"no clean operating point in the noise deck; see {folder / 'noise.log'}")
+    run_deck(folder, "noise")
     return read_noise(folder)
 
 

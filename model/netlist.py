@@ -176,6 +176,10 @@ PORT_DROPPED = ("xbank1", "xbank2", "xclead1", "xclead2", "cw_z", "cw_o", "cw_vi
 
 def port_body(top_text):
     """The top level with z and o opened for forcing, banks and lead MIMs removed."""
+    return _edited_body(top_text, PORT_EDITS)
+
+
+def _edited_body(top_text, edits):
     lines = subckt_lines(top_text, "biquad")
     body, edited = [], set()
     for line in lines:
@@ -183,14 +187,14 @@ def port_body(top_text):
         name = words[0].lower()
         if name in PORT_DROPPED or name.startswith("xbuf") or name.startswith("cw_code"):
             continue
-        if name in PORT_EDITS:
-            old, new = PORT_EDITS[name]
+        if name in edits:
+            old, new = edits[name]
             if [word.lower() for word in words[1:1 + len(old)]] != old:
                 raise NetlistError(f"biquad: {name} is not on {' '.join(old)}")
             words[1:1 + len(old)] = new
             edited.add(name)
         body.append(" ".join(words))
-    missing = sorted(set(PORT_EDITS) - edited)
+    missing = sorted(set(edits) - edited)
     dropped = {line.split()[0].lower() for line in lines}
     missing += [name for name in PORT_DROPPED if name not in dropped]
     if missing:
@@ -206,21 +210,4 @@ NOISE_EDITS = dict(PORT_EDITS, xcore=(PORT_EDITS["xcore"][0] + ["vcm_rc"], PORT_
 
 def noise_body(top_text):
     """The port deck's top level with R1 lifted off x and the OTA reference freed."""
-    lines = subckt_lines(top_text, "biquad")
-    body, edited = [], set()
-    for line in lines:
-        words = line.split()
-        name = words[0].lower()
-        if name in PORT_DROPPED or name.startswith("xbuf") or name.startswith("cw_code"):
-            continue
-        if name in NOISE_EDITS:
-            old, new = NOISE_EDITS[name]
-            if [word.lower() for word in words[1:1 + len(old)]] != old:
-                raise NetlistError(f"biquad: {name} is not on {' '.join(old)}")
-            words[1:1 + len(old)] = new
-            edited.add(name)
-        body.append(" ".join(words))
-    missing = sorted(set(NOISE_EDITS) - edited)
-    if missing:
-        raise NetlistError(f"biquad: no {', '.join(missing)}")
-    return body
+    return _edited_body(top_text, NOISE_EDITS)

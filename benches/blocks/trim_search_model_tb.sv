@@ -54,6 +54,22 @@ module trim_search_model_tb;
         check(!busy && done === expected_done && code === expected, what);
     endtask
 
+    // load a code while idle, then drop load and change code_in
+    task automatic load_idle(input logic [6:0] loaded, input logic expected_done, input string what);
+        @(negedge clk) begin
+            load = 1'b1;
+            code_in = loaded;
+        end
+        step();
+        check_idle(loaded, expected_done, what);
+        @(negedge clk) begin
+            load = 1'b0;
+            code_in = ~loaded;
+        end
+        step();
+        check_idle(loaded, expected_done, {what, ", code held after load drops"});
+    endtask
+
     // Each signal is tested on its own with a reduction XOR, because Icarus 13
     // gives $isunknown of a concatenation as 1 even when every bit is known.
     function automatic bit unknown(input logic [6:0] value);
@@ -161,18 +177,7 @@ module trim_search_model_tb;
         apply_reset();
 
         // load while idle after reset leaves done low
-        @(negedge clk) begin
-            load = 1'b1;
-            code_in = loaded;
-        end
-        step();
-        check_idle(loaded, 1'b0, "load after reset");
-        @(negedge clk) begin
-            load = 1'b0;
-            code_in = ~loaded;
-        end
-        step();
-        check_idle(loaded, 1'b0, "code holds after load drops");
+        load_idle(loaded, 1'b0, "load after reset");
 
         // start raised once and held high past done
         raise_start();
@@ -228,18 +233,7 @@ module trim_search_model_tb;
         check_idle(best, 1'b1, "load during the search ignored");
 
         // load while idle after done leaves done high
-        @(negedge clk) begin
-            load = 1'b1;
-            code_in = loaded;
-        end
-        step();
-        check_idle(loaded, 1'b1, "load after done");
-        @(negedge clk) begin
-            load = 1'b0;
-            code_in = ~loaded;
-        end
-        step();
-        check_idle(loaded, 1'b1, "code holds after load drops");
+        load_idle(loaded, 1'b1, "load after done");
 
         // a new start clears done, and the loaded code does not matter
         raise_start();
