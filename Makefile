@@ -11,7 +11,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 comma    := ,
 space    := $(empty) $(empty)
 
-.PHONY: trim test pytest views logic layout layout-plot flow blocks crossing thd-mismatch model-parameters model-records clean
+.PHONY: trim test pytest views logic layout layout-plot flow blocks crossing thd-mismatch model-parameters model-records datasheet-plots clean
 
 # trim search of the whole circuit at typical
 trim:
@@ -96,6 +96,11 @@ model-records:
 	python3 model/records.py replay
 	python3 model/records.py drift
 	python3 model/records.py noise
+
+# plots of the datasheet, from model/parameters and a trim run at typical
+datasheet-plots: layout
+	signoff sim $(CONFIG) trim --corner tt --samples 0
+	python3 doc/datasheet_plots.py
 
 clean:
 	rm -rf build

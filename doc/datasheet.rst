@@ -1,0 +1,873 @@
+======================
+tekra-biquad datasheet
+======================
+
+1. Description
+==============
+
+tekra-biquad is a trimmed anti-alias filter for the ADC of a SKY130
+microcontroller. It gives lowpass, bandpass and highpass outputs at once,
+with f0 = 1.6 MHz and Q = 1. The core is one differential difference
+current conveyor transconductance amplifier (DDCCTA) with a grounded R1,
+C1 and C2, after High-Input Impedance Voltage-Mode Multifunction Filter
+Using a Single DDCCTA and Grounded Passive Elements, Section 3. The input
+drives y1, y2 is tied to z and y3 to o, R1 runs from x to a buffered copy
+of vcm, and C1 and C2 are the trim banks at z and o. Then hp is taken at x,
+bp at z and lp at o, and the denominator is
+
+::
+
+    D(s) = s^2 R1 C1 C2 + s C2 + gm
+    f0 = sqrt(gm / (R1 C1 C2)) / 2 pi        Q = sqrt(gm R1 C1 / C2)
+
+R1 is 14.2 kOhm of res_high_po, gm is 60 uS, and z and o each carry
+6.7 pF at the trimmed code of the typical part. A constant-gm bias makes
+the OTA's gm track res_high_po, so Q depends on resistor ratios alone and
+f0 follows 1 / (R C). Two lead MIMs of 0.4 pF, from vin and from o into z,
+cancel the lag of the X loop at f0 outside that loop.
+
+Two binary MIM banks on C1 and C2 take a 7-bit code. The code is found once
+on the production tester at 27 C and 1.8 V by a successive-approximation
+search in SystemVerilog (trim_search), and is then held over supply and
+temperature. Three two-stage Miller followers drive the ADC, and a fourth
+buffers vcm for the return of R1.
+
+The block diagram is shown below.
+
+::
+
+    vin ──► y1 ┌──────────────── ddccta ─────────────────┐
+               │ y2 ◄─ z ─┬─ C1 bank ── follower ──► bp   │  (bp follower at twice the bias)
+               │ y3 ◄─ o ─┼─ C2 bank ── follower ──► lp   │
+               │       x ─┼─ R1 ── vcm_buf                │
+               │          └──────── follower ──► hp       │
+               │ ref ◄── vcm_rc (8 kHz RC from vcm)       │
+               └──────────────────────────────────────────┘
+    vcm ──► follower ──► vcm_buf (return of R1 only)
+    bias (beta multiplier, start-up) ──► every block
+    trim_search ──► code[6:0] ──► kit buffers on vccd ──► C1 bank, C2 bank
+
+The DDCCTA is drawn in Magic from the PDK's device generators. The bias,
+banks and followers are schematics with junction areas and estimated wire
+loads, and the code buffers are the PDK's standard cells.
+
+2. Pins
+=======
+
+The pins of the biquad (ip/biquad.sp) are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - pin
+     - direction
+     - function
+   * - vin
+     - input
+     - filter input, drives y1 of the DDCCTA
+   * - vcm
+     - input
+     - mid-rail reference. The vcm follower buffers it into vcm_buf, which
+       returns R1 only, and an 8 kHz res_high_po and MIM filter takes it to
+       the OTA's reference.
+   * - lp
+     - output
+     - lowpass output, inverting about vcm, from o through its follower
+   * - bp
+     - output
+     - bandpass output, from z through a follower at twice the bias
+   * - hp
+     - output
+     - highpass output, from x through 30 kOhm and its follower
+   * - code[6:0]
+     - input
+     - trim code on vccd levels (code0 is the LSB). Each bit drives a
+       non-inverting kit buffer (sky130_fd_sc_hd__buf_1), and a bit of 1
+       switches its MIM into both banks.
+   * - vdd
+     - supply
+     - analog supply
+   * - vccd
+     - supply
+     - supply of the code buffers
+   * - vss
+     - ground
+     - ground of every block, and the only net of the DDCCTA that taps the
+       substrate
+
+3. Operating conditions
+=======================
+
+The IP is specified over the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 12 12 14
+
+   * - condition
+     - min
+     - typ
+     - max
+     - unit
+   * - supply, vdd and vccd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - vcm
+     -
+     - 0.9
+     -
+     - V
+   * - signal level at vin and at every output
+     -
+     - 0.9
+     -
+     - V
+   * - load on each of lp, bp and hp
+     -
+     - 2
+     -
+     - pF
+   * - tester clock period during the trim
+     -
+     - 4
+     -
+     - us
+
+The trim is made at 27 C and 1.8 V on every part.
+
+4. Electrical characteristics
+=============================
+
+The figures of this section come from one run each of ``signoff run
+signoff/biquad.toml`` (corners) and ``signoff run signoff/crossing.toml``
+(crossings). In both, the DDCCTA is simulated from its Magic extraction and
+the bias, banks, followers and code buffers from their schematics. signoff
+labels these runs "on the schematic", because not every block is drawn.
+Only a run whose last line reads SIGNOFF PASS is signed off. The limits are
+the specification's. At each corner the code is found at 27 C and 1.8 V and
+then held at the corner's supply and temperature.
+
+4.1 Corners
+-----------
+
+The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors
+and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors
+low). Their figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 11 11 19
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - status
+   * - trimmed code
+     -
+     - 49
+     - 12
+     - 107
+     -
+   * - f0 at the trim condition (MHz)
+     - 1.576 to 1.624
+     - 1.5999
+     - 1.6113
+     - 1.5903
+     - met
+   * - f0 at the corner, code held (MHz)
+     - 1.52 to 1.68
+     - 1.5999
+     - 1.5999
+     - 1.5731
+     - met
+   * - Q at the corner
+     - 0.85 to 1.15
+     - 1.014
+     - 1.007
+     - 1.016
+     - met
+   * - Q over 8 fixed-seed mismatch samples
+     - 0.85 to 1.15
+     - 0.978 to 1.054
+     - 0.971 to 1.048
+     - 0.981 to 1.054
+     - met
+   * - lp noise, 1 kHz to 2 MHz (uVrms)
+     - 150 max
+     - 127.2
+     - 115.0
+     - 134.0
+     - met
+   * - lp noise at tt, stretch goal (uVrms)
+     - 80 max
+     - 127.2
+     -
+     -
+     - missed
+   * - lp THD, 150 mV peak at 500 kHz (%)
+     - 1.0 max
+     - 0.378
+     - 0.575
+     - 0.263
+     - met
+   * - worst follower phase margin (deg)
+     - 55 min
+     - 67.1
+     - 65.8
+     - 64.2
+     - met
+   * - X-loop phase margin in place (deg)
+     - 55 min
+     - 68.9
+     - 70.8
+     - 65.5
+     - met
+   * - bias settling after a 1 us or 100 us supply ramp (us)
+     - 20 max
+     - 1.02
+     - 1.20
+     - 0.79
+     - met
+   * - idle power from both supplies (mW)
+     - 1.2 max
+     - 1.172
+     -
+     -
+     - met
+
+Noise is integrated by ``.noise`` over the lp output. The stretch goal of
+80 uVrms is missed at 127.2 uVrms and gates nothing. The largest noise
+groups and the hand budget are recorded in tekra-biquad design notes,
+Section 2.10.
+Power and the stretch goal are specified at tt only.
+
+THD at ss_cold over 8 fixed-seed mismatch samples (``make thd-mismatch``,
+DDCCTA extracted, the other blocks on the schematic) is 0.50 to 0.64%.
+
+4.2 Crossings
+-------------
+
+The crossings of process against passives and supply are ss_lowres (ss,
+1.62 V, -40 C, resistors and capacitors low), ff_cold (ff, 1.98 V, -40 C,
+resistors and capacitors high) and ff_hot_lowv (ff, 1.62 V, 85 C, resistors
+and capacitors low). Their figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 11 11 19
+
+   * - figure
+     - limit
+     - ss_lowres
+     - ff_cold
+     - ff_hot_lowv
+     - status
+   * - trimmed code
+     -
+     - 118
+     - 6
+     - 107
+     -
+   * - f0 at the trim condition (MHz)
+     - 1.576 to 1.624
+     - 1.5942
+     - 1.6066
+     - 1.5903
+     - met
+   * - f0 at the crossing, code held (MHz)
+     - 1.52 to 1.68
+     - 1.5734
+     - 1.6308
+     - 1.5385
+     - met
+   * - Q at the crossing
+     - 0.85 to 1.15
+     - 0.941
+     - 1.043
+     - 0.997
+     - met
+   * - lp noise, 1 kHz to 2 MHz (uVrms)
+     - 150 max
+     - 98.5
+     - 121.0
+     - 132.0
+     - met
+   * - worst follower phase margin (deg)
+     - 55 min
+     - 57.5
+     - 72.1
+     - 64.1
+     - met
+   * - X-loop phase margin in place (deg)
+     - 55 min
+     - 61.8
+     - 73.1
+     - 65.2
+     - met
+
+THD, start-up and power are not rows of the crossing configuration. The
+block and whole-filter benches were run once at the crossings on the
+schematic by ``make crossing``, and their output is recorded in
+doc/records/crossing.txt.
+
+5. Trim procedure
+=================
+
+5.1 Sequence
+------------
+
+The part is trimmed once on the production tester at 27 C and 1.8 V. The
+tester drives a 1.6 MHz sine about 0.9 V into vin through its pad path and
+runs trim_search on its own clock. It raises rst_n, drops it and releases
+it, so that the asynchronous reset sees a falling edge. It raises start
+after the first rising clock edge that follows the reset, because
+trim_search takes start only on a 0-to-1 change seen while it is not busy.
+The next edge sets the code to 64, and each of the seven edges after it
+decides one bit, MSB first. done rises with the seventh decision. Code and
+done then hold until the next accepted start, even if start stays high,
+and load copies a stored code from code_in while trim_search is idle.
+
+5.2 Flag
+--------
+
+The tester senses the vin and bp pins through matched paths and correlates
+both against the 1.6 MHz drive in quadrature over two whole cycles. This
+rejects offset, and because the phase of bp is taken relative to vin at the
+pins, the delay of the pad and cable paths cancels. The flag is 1 when the
+phase of bp leads the phase target, which means that f0 is above the
+target and more capacitance is needed, so the trial bit is kept. The phase
+target is the lag of the typical part at f0 plus half a code step, so that
+the one-sided search lands centred. Its terms (benches/tester_target.sp)
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - value (mrad)
+   * - lag of the bp follower at f0
+     - 31.6
+   * - remainder of the core's lag after the lead MIMs
+     - 0.7
+   * - half a code step
+     - 7.2
+   * - phase target of bp against vin
+     - -39.5
+
+5.3 trim_search
+---------------
+
+The ports of trim_search (rtl/trim_search.sv) are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - input
+     - tester clock, decisions on the rising edge
+   * - rst_n
+     - input
+     - asynchronous reset, active low. Leaves code at 0 and busy and done
+       low, and a start held through it is not taken as a request.
+   * - start
+     - input
+     - a 0-to-1 change while not busy starts a search and clears done
+   * - flag
+     - input
+     - tester's flag. 1 keeps the trial bit, 0 clears it.
+   * - load
+     - input
+     - copies code_in into code while not busy, and is ignored during a
+       search
+   * - code_in[6:0]
+     - input
+     - stored code for load
+   * - code[6:0]
+     - output
+     - trim code to the code pins of the biquad
+   * - busy
+     - output
+     - high from the accepted start until the seventh decision
+   * - done
+     - output
+     - high after the seventh decision, until the next accepted start or
+       reset
+
+5.4 Timing
+----------
+
+The timing of the trim is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - clock period
+     - 4 us
+   * - decisions
+     - 7
+   * - settling allowed after each code change (seven time constants of
+       2Q / w0)
+     - 1.5 us
+   * - start of the correlation window after each rising edge, in the
+       trim bench
+     - 1.6 us
+   * - correlation window, two cycles of 1.6 MHz
+     - 1.25 us
+   * - search, from the edge that takes start to done
+     - 28 us
+
+The trim bench clears the correlators 50 ns after each edge, so the flag
+that an edge takes was formed from the code set at the edge before it.
+
+5.5 Trim run of the whole circuit
+---------------------------------
+
+The figure below shows the code during one run of ``signoff sim
+signoff/biquad.toml trim --corner tt --samples 0``, written by
+doc/datasheet_plots.py from the run's trim_code.data. The whole circuit is
+simulated on transistors in ngspice with the DDCCTA extracted, and
+trim_search runs in Icarus Verilog through d_cosim. The tester is the
+model of benches/tester.sp, with a 50 mV peak drive through 500 Ohm into
+5 pF. The search ends on the tt code of Section 4.1, and the run gives the
+same f0 at the trim condition, f0 at the corner and Q as that table.
+
+.. image:: datasheet_trim.png
+   :alt: trim code against time in the trim run at tt
+
+6. Filter model
+===============
+
+6.1 Equations
+-------------
+
+The filter model (model/biquad.py) solves the node equations at x, z and o
+with the port equations of the DDCCTA after High-Input Impedance
+Voltage-Mode Multifunction Filter Using a Single DDCCTA and Grounded
+Passive Elements, Sections 3 to 5. To these it adds the X loop's time
+constant, the X-terminal resistance and the capacitance at x, the OTA's
+excess phase, the conductance and capacitance of z and o, and the lead MIMs
+as capacitors between their nodes. Each output reaches its pin through its
+follower as one pole. f0 is taken at the peak of the magnitude of bp, as
+the trim bench takes it, and Q as f0 over the -3 dB bandwidth of bp. With
+ideal ports the denominator is the one of Section 1. The model also gives
+the tester's flag at every code, the search on it, and the lp noise of each
+source.
+
+The figure below shows the model's responses at tt and its trimmed code.
+
+.. image:: datasheet_responses.png
+   :alt: lp, bp and hp magnitude at tt, code 49, from the model
+
+6.2 Parameters
+--------------
+
+The parameters come from a port run of the core in place (model/blocks.py).
+The top level is simulated with the banks and lead MIMs removed and z and o
+forced, and each of y1, y2, y3, z, o and x is driven in turn at 10 kHz and
+1.6 MHz, once at the corner's supply and temperature and once at the trim
+condition. The DDCCTA is its Magic extraction. The bank, lead MIM and
+wiring capacitances are read from the netlists with the PDK's MIM model.
+``make model-parameters`` runs the model and noise benches through signoff
+at every corner and crossing, adds the model's temperature and noise runs
+in the same folders, and writes the generated files of model/parameters.
+
+6.3 Agreement with the transistors
+----------------------------------
+
+The model bench (``signoff sim signoff/biquad.toml model``) compares the
+model's f0 and Q with an .ac run of the whole circuit at the code that the
+corner's search finds, with the DDCCTA extracted. The figures of the runs
+of ``make model-parameters`` are given in the following table. The
+specification's limit on the f0 error is 2% at tt, ss_cold and ff_hot, and
+the crossings have no row. The transistor figures of this bench differ from
+those of the trim bench in Section 4 by 0.13% at most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - model f0 (MHz)
+     - transistor f0 (MHz)
+     - f0 error (%)
+     - model Q
+     - transistor Q
+   * - tt
+     - 49
+     - 1.5954
+     - 1.5986
+     - 0.20
+     - 1.019
+     - 1.017
+   * - ss_cold
+     - 12
+     - 1.5944
+     - 1.5979
+     - 0.22
+     - 1.012
+     - 1.011
+   * - ff_hot
+     - 107
+     - 1.5698
+     - 1.5723
+     - 0.16
+     - 1.020
+     - 1.017
+   * - ss_lowres
+     - 118
+     - 1.5693
+     - 1.5724
+     - 0.20
+     - 0.949
+     - 0.943
+   * - ff_cold
+     - 6
+     - 1.6240
+     - 1.6288
+     - 0.30
+     - 1.043
+     - 1.047
+   * - ff_hot_lowv
+     - 107
+     - 1.5352
+     - 1.5376
+     - 0.16
+     - 1.002
+     - 0.998
+
+The model is compared with the transistors on f0 and Q only.
+
+6.4 Trim replay
+---------------
+
+``make model-records`` replays the tester's search on the model over all
+128 codes at 27 C and 1.8 V (doc/records/model_trim_replay.txt). At every
+corner and crossing the model's flag falls once with the code, and its own
+search ends on the code that the transistors' search finds. The code whose
+model f0 lies nearest 1.6 MHz differs from it by up to two codes (116
+against 118 at ss_lowres), because the search aims at the tester's phase
+target, which holds the lags of the typical part. The figure below shows f0 against code
+at the trim condition, with each corner's trimmed code marked.
+
+.. image:: datasheet_f0_code.png
+   :alt: f0 against code at 27 C and 1.8 V at tt, ss_cold and ff_hot, from the model
+
+6.5 Temperature drift
+---------------------
+
+The same records hold the model's f0 drift from 27 C at 1.8 V, with the
+code held at each corner's trimmed code (doc/records/model_f0_drift.txt).
+The totals are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - drift at -40 C (%)
+     - drift at 85 C (%)
+   * - tt
+     - +0.36
+     - -1.48
+   * - ss_cold
+     - +0.26
+     - -1.35
+   * - ff_hot
+     - +0.44
+     - -1.61
+   * - ss_lowres
+     - +0.04
+     - -1.39
+   * - ff_cold
+     - +0.71
+     - -1.71
+   * - ff_hot_lowv
+     - +0.44
+     - -1.61
+
+R1 with the vcm follower's output impedance moves f0 by +1.48 to +1.53% at
+-40 C and by -1.65 to -1.69% at 85 C. The OTA's gm takes back 0.78 to
+1.47% at -40 C, and every other group of parameters moves f0 by less than
+0.1%. The supply is not moved in this record.
+
+6.6 Noise by source
+-------------------
+
+The model's lp noise by source is an estimate. The density of each source
+comes from a .noise run of its block in place with z and o held
+(model/blocks.py), and the model refers it to lp through its own
+transfer functions. The specification's noise row is judged by .noise on
+the whole filter (Section 4), and the model's root sum of squares lies
+within 0.2 uVrms of that figure at every corner and crossing. The shares
+from 1 kHz to 2 MHz at each corner's trimmed code
+(doc/records/model_noise.txt, written by ``make model-records``) are given
+in the following table in uVrms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - source
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_lowres
+     - ff_cold
+     - ff_hot_lowv
+   * - DDCCTA, bias and x loads, at z
+     - 94.9
+     - 84.8
+     - 100.9
+     - 72.0
+     - 90.3
+     - 98.9
+   * - DDCCTA OTA, at o
+     - 70.5
+     - 64.8
+     - 73.3
+     - 55.5
+     - 67.6
+     - 72.4
+   * - R1
+     - 22.7
+     - 20.5
+     - 23.6
+     - 17.2
+     - 21.7
+     - 23.2
+   * - vcm follower through R1
+     - 25.8
+     - 24.0
+     - 26.5
+     - 20.1
+     - 24.7
+     - 26.3
+   * - OTA reference filter
+     - 19.7
+     - 16.3
+     - 23.0
+     - 18.6
+     - 16.2
+     - 23.0
+   * - lp follower
+     - 24.3
+     - 22.8
+     - 24.7
+     - 19.4
+     - 23.0
+     - 25.0
+   * - root sum of squares
+     - 127.1
+     - 114.8
+     - 134.0
+     - 98.4
+     - 120.8
+     - 131.9
+
+The figure below shows the density of each source at tt.
+
+.. image:: datasheet_noise.png
+   :alt: lp noise density by source at tt, model estimate
+
+7. Trim logic
+=============
+
+7.1 Logic bench
+---------------
+
+The logic bench (benches/logic.py) runs a self-checking SystemVerilog
+testbench (benches/blocks/trim_search_model_tb.sv) around
+rtl/trim_search.sv in Icarus Verilog at the tester's clock period. Its flag
+tables come from the model at the trim condition of the six corners and
+crossings, and of two parts with R1 at 1.6 and 0.6 times typical and gm
+following it, whose searches must end at code 0 and code 127. The expected
+code of each case is the highest code whose flag is raised. For each case
+the testbench checks the reset state, load while idle after reset and
+after done, the search decision by decision against the table, done
+rising with the seventh decision and not before, start held high past
+done, start pulsed or raised again during a search, load during a search,
+reset in the middle of a search with start held through it, and start
+raised during reset. Every output is checked for unknown values at each
+clock edge and at reset assertion and release.
+
+One run of ``signoff sim signoff/biquad.toml logic --corner tt`` on the
+model parameters of Section 6 gave the figures in the following table.
+Every case ended on its expected code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - value
+   * - checks
+     -
+     - 1024
+   * - failures (row logic_bench)
+     - 0
+     - 0
+   * - unknown outputs (row logic_reset)
+     - 0
+     - 0
+
+7.2 Stock flow
+--------------
+
+rtl/trim_search.sv is placed and routed by the stock OpenROAD-flow-scripts
+flow on sky130hd (flow/config.mk, flow/constraint.sdc) on a die of 60 um by
+60 um. The flow reads the SystemVerilog through the slang frontend of Yosys
+and repairs timing at a slow library corner (ss, 1.60 V, 100 C) and a fast
+one (ff, 1.95 V, -40 C). The clock on clk has a period of 10 ns, far
+shorter than the tester's. Inputs and outputs are given 20% of the period
+outside the block, and every cell and net delay is derated by 5% early and
+late. The routed layout is timed with its extracted parasitics at both
+corners. Both corners use the flow's one nominal extraction (OpenRCX with
+the platform's rules), so no RC corner is applied.
+
+One run of ``signoff sim signoff/biquad.toml flow --corner tt`` gave the
+figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - slow
+     - fast
+     - judged
+   * - routing and antenna violations
+     - 0
+     -
+     -
+     - 0
+   * - worst setup slack (ns)
+     - 0 min
+     - 5.298
+     - 6.993
+     - 5.298
+   * - worst hold slack (ns)
+     - 0 min
+     - 0.901
+     - 0.213
+     - 0.213
+   * - cells, without fill and taps
+     -
+     -
+     -
+     - 95
+   * - core utilization
+     -
+     -
+     -
+     - 45%
+
+8. Layout
+=========
+
+The DDCCTA is drawn in Magic by layout/ddccta.tcl from the PDK's own device
+generators (``make layout``). Every width, length and resistor length is
+read from ip/ddccta.sp by instance name. The devices stand in seven rows of
+one device type each, and the X stage sits at the right end of the
+right-aligned rows. The matched pairs are split into fingers of at most
+10 um and interleaved ABBA between shorted dummies. The degeneration
+resistors are drawn whole and side by side, because each series piece of a
+split resistor adds about 0.9 kOhm of head resistance that LVS does not
+compare.
+
+One run of ``signoff run signoff/ddccta.toml`` on the drawn core (extracted
+layout with capacitance only) gave the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DRC violations, KLayout deck and Magic full rules
+     - 0
+     - 0
+     -
+     -
+   * - LVS against ip/ddccta.sp
+     - match
+     - match
+     -
+     -
+   * - area (um2)
+     -
+     - 45529
+     -
+     -
+   * - wiring capacitance (fF)
+     -
+     - 2359
+     -
+     -
+   * - X-loop phase margin of the extracted cell alone (deg)
+     - 55 min
+     - 72.2
+     - 75.9
+     - 66.9
+
+The plot below is written by doc/layout_plot.py from build/layout/ddccta.gds
+(``make layout-plot``). Labels, markers and implants are hidden.
+
+.. image:: ddccta_layout.png
+   :width: 450px
+   :alt: layout of the DDCCTA core
+
+9. Plots
+========
+
+The plots of this datasheet are generated files, committed beside their
+generators. ``make datasheet-plots`` runs the trim bench at tt and then
+doc/datasheet_plots.py, which reads model/parameters and the trim run and
+stops with an error when an input is missing. CI does not run it. The
+sources of each plot are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 34 20
+
+   * - plot
+     - generator
+     - input
+     - source
+   * - datasheet_responses.png
+     - doc/datasheet_plots.py
+     - model/parameters at tt (``make model-parameters``)
+     - model
+   * - datasheet_f0_code.png
+     - doc/datasheet_plots.py
+     - model/parameters at tt, ss_cold and ff_hot
+     - model
+   * - datasheet_noise.png
+     - doc/datasheet_plots.py
+     - model/parameters at tt
+     - model estimate
+   * - datasheet_trim.png
+     - doc/datasheet_plots.py
+     - ``signoff sim signoff/biquad.toml trim --corner tt --samples 0``
+     - whole circuit on transistors, DDCCTA extracted
+   * - ddccta_layout.png
+     - doc/layout_plot.py
+     - build/layout/ddccta.gds (``make layout``)
+     - drawn layout

@@ -9,6 +9,8 @@ on resistor ratios alone. Two binary MIM banks on C1 and C2 are trimmed once
 on the production tester by a SystemVerilog successive-approximation search,
 and three followers drive the ADC.
 
+The IP's datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## 1. Block diagram
 
 ```
@@ -219,6 +221,7 @@ The files of the IP are listed in the following table.
 | tools/ | corner headers and run folders for runs outside signoff (tools/rundeck.sh) |
 | layout/ddccta.tcl | Magic script that draws the DDCCTA from the kit's generators |
 | doc/layout_plot.py | writes the layout plot doc/ddccta_layout.png |
+| doc/datasheet.rst | datasheet of the IP, with plots written by doc/datasheet_plots.py |
 | signoff/biquad.toml | sign-off configuration at the locked corners, with the planted faults |
 | signoff/crossing.toml | crossing corners and the rows held there |
 | signoff/benches.toml | cells, benches and simulator settings included by both |
