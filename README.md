@@ -102,6 +102,22 @@ noise by source sums to within 0.2 uVrms of the noise bench
 on the model's flag tables of the six corners and of two parts beyond the
 code range, and gave 0 failures and 0 unknown outputs.
 
+The planted faults are patches in tests/faults that signoff applies to a
+copy of the project, each named in a [[fault]] entry with the row that
+must catch it. They are given in the following table.
+
+| fault | configuration | caught by |
+|---|---|---|
+| start-up kick of the bias removed | biquad | startup |
+| OTA degeneration resistors at half length (layout rebuilt); Q at tt 1.261 on the transistors and 1.261 in the model | biquad | q |
+| trunk via of the DDCCTA layout missing | ddccta | lvs |
+| trim_search keeps a trial bit on a flag of 0 | biquad | function_typical, logic_bench |
+| reset leaves done unknown | biquad | logic_reset |
+
+Every fault was caught in the CI run of the last commit. The Q figures of
+the OTA fault come from one `signoff sim signoff/biquad.toml trim model
+--corner tt` on a patched copy, extracted DDCCTA.
+
 ## 3. DDCCTA layout
 
 The DDCCTA is drawn in Magic by layout/ddccta.tcl from the kit's own device
