@@ -114,7 +114,7 @@ must catch it. They are given in the following table.
 | trim_search keeps a trial bit on a flag of 0 | biquad | function_typical, logic_bench |
 | reset leaves done unknown | biquad | logic_reset |
 
-Every fault was caught in the CI run of the last commit. The Q figures of
+All five were caught in a clean-clone run of .ci/run (8 min 8 s). The Q figures of
 the OTA fault come from one `signoff sim signoff/biquad.toml trim model
 --corner tt` on a patched copy, extracted DDCCTA.
 
