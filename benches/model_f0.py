@@ -2,11 +2,11 @@
 # ----------------------------------------------------------------------
 # model_f0.py -- model f0 against the transistors at the found code
 # ----------------------------------------------------------------------
+import dataclasses
 import json
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -71,14 +71,7 @@ def whole_filter(run, env):
     (run / "whole.sp").write_text(DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
                                               root=ROOT, vdd=env["SIGNOFF_VDD"]))
     # code_search.sp finds the tester target through $ROOT
-    result = subprocess.run(["ngspice", "-b", "whole.sp"], cwd=run, capture_output=True, text=True,
-                            env=dict(os.environ, ROOT=str(ROOT)))
-    log = result.stdout + result.stderr
-    (run / "whole.log").write_text(log)
-    if result.returncode != 0 or "whole finished" not in log:
-        fail("ngspice did not finish the whole filter; see whole.log")
-    if re.search(r"^\s*error|stepping failed", log, re.M | re.I):
-        fail("ngspice reported an error in the whole filter; see whole.log")
+    log = blocks.run_deck(run, "whole", env=dict(os.environ, ROOT=str(ROOT)))
     freq, (magnitude,) = measure.read_wrdata(run / "ac_corner.data", 1)
     return found_code(log), measure.bandpass_f0_q(freq, magnitude)
 
@@ -114,12 +107,11 @@ def main():
         biquad = Biquad.at_code(core, loads, code)
         f0_model, q_model = biquad.f0(), biquad.q()
         error = error_pct(f0_model, f0_transistors)
-    except (measure.MeasureError, ModelError) as failure:
+    except (blocks.BlockError, measure.MeasureError, ModelError) as failure:
         fail(str(failure))
 
     record = {"corner": env.get("SIGNOFF_CORNER", ""), "conditions": conditions, "parameters": values,
-              "loads": {"fixed": loads.fixed, "bits": loads.bits, "lead_in": loads.lead_in,
-                        "lead_out": loads.lead_out, "wire_z": loads.wire_z, "wire_o": loads.wire_o},
+              "loads": dataclasses.asdict(loads),
               "code": code, "model_code": model_code, "f0_model": f0_model, "f0_transistors": f0_transistors,
               "q_model": q_model, "q_transistors": q_transistors}
     (run / "parameters.json").write_text(json.dumps(record, indent=1) + "\n")

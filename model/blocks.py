@@ -6,8 +6,13 @@ import math
 import pathlib
 import re
 import subprocess
+import sys
 
 from model import netlist
+from model.biquad import Core, Loads
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
 
 LOW = 10e3
 F0 = 1.6e6
@@ -106,9 +111,10 @@ def simulate(folder, header, netlist_path, conditions, top_text):
     return read_ports(log, [condition for condition, _, _ in conditions])
 
 
-def run_deck(folder, name):
+def run_deck(folder, name, env=None):
     """ngspice on NAME.sp in the folder; the log must end the run cleanly."""
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            env=env)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or f"{name} finished" not in log:
@@ -215,7 +221,6 @@ def parameters(ports, freq=F0):
 # ----------------------------------------------------------------------
 def core(values, freq=F0):
     """Core of the model; the vcm return's reactance at f0 becomes an inductance."""
-    from model.biquad import Core
     names = {field.name for field in dataclasses.fields(Core)}
     settings = {name: number for name, number in values.items() if name in names}
     settings["l_ret"] = values["r1_f0_im"] / (2 * math.pi * freq)
@@ -223,11 +228,9 @@ def core(values, freq=F0):
 
 
 def loads(netlist_text, top_text, header_text):
-    from model.biquad import Loads
     kit = netlist.kit_mim(header_text)
     fixed, bits = netlist.bank(netlist_text, kit)
     return Loads(fixed, bits, **netlist.top_capacitors(top_text, kit))
-
 
 
 # ----------------------------------------------------------------------
@@ -315,23 +318,16 @@ def read_noise(folder):
     densities, grid = {}, None
     for name in NOISE_OUTPUTS:
         path = pathlib.Path(folder) / f"noise_{name}.data"
-        if not path.is_file():
-            raise BlockError(f"{path}: no such file")
-        rows = []
-        for line in path.read_text().split("\n"):
-            if not line.strip():
-                continue
-            try:
-                rows.append([float(word) for word in line.split()])
-            except ValueError:
-                raise BlockError(f"{path}: garbled row '{line.strip()}'") from None
-        if len(rows) < 10 or any(len(row) != 2 for row in rows):
-            raise BlockError(f"{path}: expected rows of frequency and density")
-        freq = [row[0] for row in rows]
-        if grid is not None and freq != grid:
+        try:
+            freq, (density,) = measure.read_wrdata(path, 1)
+        except measure.MeasureError as error:
+            raise BlockError(str(error)) from None
+        if freq.size < 10:
+            raise BlockError(f"{path}: fewer than ten frequencies")
+        if grid is not None and list(freq) != grid:
             raise BlockError(f"{path}: frequency grid differs from the other sources")
-        if any(row[1] < 0 or not math.isfinite(row[1]) for row in rows):
+        if any(value < 0 or not math.isfinite(value) for value in density):
             raise BlockError(f"{path}: negative or non-finite density")
-        grid = freq
-        densities[name] = [row[1] for row in rows]
+        grid = list(freq)
+        densities[name] = list(density)
     return {"freq": grid, **densities}

@@ -135,17 +135,6 @@ def _bit(net, name):
     return int(match.group(1))
 
 
-def bank_capacitance(code, fixed, bits):
-    """Bank C at a code: an on bit adds its MIM, an off bit its MIM in series with its plate load."""
-    if not 0 <= code < 2 ** BITS:
-        raise NetlistError(f"code {code} out of range")
-    total = fixed
-    for k, bit in enumerate(bits):
-        on = code >> k & 1
-        total += bit["mim"] if on else bit["mim"] * bit["plate"] / (bit["mim"] + bit["plate"])
-    return total
-
-
 # ----------------------------------------------------------------------
 # top level
 # ----------------------------------------------------------------------
