@@ -583,7 +583,8 @@ degeneration resistors of the pairs are not interleaved.
 
 The first port deck of the model left vin floating on its wire load after
 the lead MIMs were removed, so the operating point failed, ngspice fell
-back to a transient operating point and the OTA read 51 pS against 62 uS.
+back to a transient operating point and the OTA read 51 pS against 62 uS
+(port deck at tt, extracted DDCCTA).
 The wire load of vin is dropped from the port deck, and the model fails on
 any gmin or source stepping failure or singular matrix in its logs.
 
@@ -595,3 +596,30 @@ at 10 kHz, divided by the angular frequency at 1.6 MHz. The phase at
 10 kHz is not zero, so tau came out short by the ratio of the two
 frequencies (4.969 ns for 5 ns in the known-answer test). The difference
 of the two angular frequencies is now the divisor.
+
+7.3 Model bench shadowed the model package
+------------------------------------------
+
+The first model bench was benches/model.py. Python puts the script's own
+folder first on its path, so ``from model import blocks`` found the bench
+itself and stopped on a circular import. The bench is benches/model_f0.py.
+
+7.4 Whole-filter deck without ROOT
+----------------------------------
+
+The model bench's whole-filter deck includes benches/code_search.sp, which
+finds the tester target through $ROOT. The bench ran ngspice without it,
+and ngspice stopped on the unset variable. The bench now sets ROOT for its
+ngspice runs, as the trim bench's environment does.
+
+7.5 Logic cases expected the code nearest 1.6 MHz
+-------------------------------------------------
+
+The first flag tables of the logic bench expected each search to end on
+the code whose model f0 lies nearest 1.6 MHz. The tester's target holds
+the typical part's lags, so the search ends up to two codes away from that
+code at ff_hot, ss_lowres, ff_hot_lowv and ss_cold, and five of eight cases
+failed on a correct trim_search (logic bench on the model parameters of
+make model-parameters). The expected code is now the highest code whose
+flag is raised, and the nearest code is kept in the trim replay record.
+

@@ -244,7 +244,8 @@ named.
        the core in place at the same corner, writes the lead MIMs as
        capacitors between their nodes (two at z, one at o), and takes f0
        at the peak of its own |bp| through the bp follower's pole. Its
-       error is 0.16 to 0.30% over the corners and crossings.
+       error is 0.16 to 0.30% over the corners and crossings (model
+       bench in make model-parameters, extracted DDCCTA).
      - row model_f0 (model bench); doc/records/model_trim_replay.txt
    * - R14
      - A lead across R1 sized as tau_x / R1 puts the x pole under the X
