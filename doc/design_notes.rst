@@ -610,7 +610,7 @@ itself and stopped on a circular import. The bench is benches/model_f0.py.
 The model bench's whole-filter deck includes benches/code_search.sp, which
 finds the tester target through $ROOT. The bench ran ngspice without it,
 and ngspice stopped on the unset variable. The bench now sets ROOT for its
-ngspice runs, as the trim bench's environment does.
+ngspice runs, as signoff does for its plain decks.
 
 7.5 Logic cases expected the code nearest 1.6 MHz
 -------------------------------------------------
@@ -618,7 +618,7 @@ ngspice runs, as the trim bench's environment does.
 The first flag tables of the logic bench expected each search to end on
 the code whose model f0 lies nearest 1.6 MHz. The tester's target holds
 the typical part's lags, so the search ends up to two codes away from that
-code at ff_hot, ss_lowres, ff_hot_lowv and ss_cold, and five of eight cases
+code at tt, ss_cold, ff_hot, ss_lowres and ff_hot_lowv, and five of eight cases
 failed on a correct trim_search (logic bench on the model parameters of
 make model-parameters). The expected code is now the highest code whose
 flag is raised, and the nearest code is kept in the trim replay record.
