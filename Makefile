@@ -8,13 +8,14 @@ BLOCKS   := ddccta_dc ddccta_ota ddccta_xloop ddccta_noise bias_dc bias_startup 
 WHOLE    := trim thd stability startup noise
 RECORDS  := doc/records
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS      := build/layout/ddccta.gds
 comma    := ,
 space    := $(empty) $(empty)
 
 .PHONY: trim test pytest views logic layout layout-plot flow blocks crossing thd-mismatch model-parameters model-records datasheet-plots clean
 
 # trim search of the whole circuit at typical
-trim:
+trim: $(GDS)
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 # whole sign-off of every configuration, as CI runs it
@@ -42,10 +43,15 @@ logic:
 
 # DDCCTA layout from the kit's generators, sized from ip/ddccta.sp
 # The GDS is removed first, so a script that stops early fails here.
-layout:
-	rm -f build/layout/ddccta.gds
+$(GDS): layout/ddccta.tcl ip/ddccta.sp
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ddccta.tcl < /dev/null
-	test -s build/layout/ddccta.gds
+	test -s $@
+
+# always redrawn, for the faults that patch the script or the netlist
+layout:
+	rm -f $(GDS)
+	$(MAKE) --no-print-directory $(GDS)
 
 # plot of the layout for the documents
 layout-plot: layout
@@ -74,7 +80,7 @@ crossing:
 	done; } > $(RECORDS)/crossing.txt; cat $(RECORDS)/crossing.txt
 
 # THD at ss_cold over 8 fixed-seed mismatch samples, recorded pass or fail
-thd-mismatch:
+thd-mismatch: $(GDS)
 	mkdir -p $(RECORDS)
 	echo '# written by make thd-mismatch, extracted DDCCTA with the other blocks on the schematic' > $(RECORDS)/thd_mismatch_ss_cold.txt
 	signoff sim $(CONFIG) thd --corner ss_cold --samples 8 >> $(RECORDS)/thd_mismatch_ss_cold.txt 2>&1 || true
@@ -86,7 +92,7 @@ thd-mismatch:
 
 # model parameters of every corner and crossing, from sign-off runs of the
 # model and noise benches, written to model/parameters
-model-parameters:
+model-parameters: $(GDS)
 	signoff sim $(CONFIG) model noise --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/records/biquad
 	signoff sim signoff/crossing.toml model noise --corner $(subst $(space),$(comma),$(CROSSING)) --samples 0 -j 1 --out build/records/crossing
 	python3 model/records.py parameters build/records

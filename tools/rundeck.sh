@@ -9,12 +9,14 @@
 # Sets fet, res, cap, vdd and temp of a named corner.
 corner_conditions() {
   case $1 in
-    tt)          fet=tt; res=typical; cap=typical; vdd=1.8;  temp=27 ;;
-    ss_cold)     fet=ss; res=high;    cap=high;    vdd=1.62; temp=-40 ;;
-    ff_hot)      fet=ff; res=low;     cap=low;     vdd=1.98; temp=85 ;;
-    ss_lowres)   fet=ss; res=low;     cap=low;     vdd=1.62; temp=-40 ;;
-    ff_cold)     fet=ff; res=high;    cap=high;    vdd=1.98; temp=-40 ;;
-    ff_hot_lowv) fet=ff; res=low;     cap=low;     vdd=1.62; temp=85 ;;
+    tt)             fet=tt; res=typical; cap=typical; vdd=1.8;  temp=27 ;;
+    ss_cold)        fet=ss; res=high;    cap=high;    vdd=1.62; temp=-40 ;;
+    ff_hot)         fet=ff; res=low;     cap=low;     vdd=1.98; temp=85 ;;
+    ss_lowres)      fet=ss; res=low;     cap=low;     vdd=1.62; temp=-40 ;;
+    ff_cold)        fet=ff; res=high;    cap=high;    vdd=1.98; temp=-40 ;;
+    ff_hot_lowv)    fet=ff; res=low;     cap=low;     vdd=1.62; temp=85 ;;
+    ss_hot)         fet=ss; res=high;    cap=high;    vdd=1.62; temp=85 ;;
+    ss_hot_lowres)  fet=ss; res=low;     cap=low;     vdd=1.62; temp=85 ;;
     *) echo "unknown corner $1" >&2; return 2 ;;
   esac
 }
