@@ -97,6 +97,14 @@ def _crossing(freq, mag, level):
     return math.exp(math.log(f1) + share * (math.log(f2) - math.log(f1)))
 
 
+def spread_pct(first, second):
+    """Distance between two values in percent of their mean, as a magnitude."""
+    for value in (first, second):
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"spread of {value}: values must be positive")
+    return 200 * abs(second - first) / (first + second)
+
+
 # ----------------------------------------------------------------------
 # loop gain
 # ----------------------------------------------------------------------

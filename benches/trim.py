@@ -17,6 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # trim conditions
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
+SUPPLY_ENDS = (1.62, 1.98)
 FREQ = 1.6e6
 DRIVE_PEAK = 0.05
 VCM = 0.9
@@ -130,10 +131,11 @@ ac dec 400 200k 13Meg
 let h = mag(v(bp)/v(vin))
 wrdata ac_code127.data h
 
+option temp={corner_temp}
+{supply_ends}
 alter vdd dc={corner_vdd}
 alter vccd dc={corner_vdd}
 {hold_found_corner}
-option temp={corner_temp}
 ac dec 400 200k 13Meg
 let h = mag(v(bp)/v(vin))
 wrdata ac_corner.data h
@@ -182,11 +184,20 @@ def write_deck(run, env):
                        f"rcode{k} drive{k} code{k} 50"]
     found = [f"(c{k} gt {vdd / 2})" for k in range(BITS)]
     # control variables outlive the tran plot, vectors do not
-    levels = "\n".join(f"let h{k} = {vdd}*(c{k} gt {vdd / 2})\nset hold{k} = $&h{k}\n"
-                        f"let hc{k} = {corner_vdd}*(c{k} gt {vdd / 2})\nset hold_corner{k} = $&hc{k}"
-                        for k in range(BITS))
+    rails = {"": vdd, "_corner": corner_vdd}
+    rails.update({f"_v{supply * 100:.0f}_": supply for supply in SUPPLY_ENDS})
+    levels = "\n".join(f"let level = {rail}*(c{k} gt {vdd / 2})\nset hold{suffix}{k} = $&level"
+                        for suffix, rail in rails.items() for k in range(BITS))
     hold_found = "\n".join(f"alter vhold{k} dc=$hold{k}" for k in range(BITS))
     hold_corner = "\n".join(f"alter vhold{k} dc=$hold_corner{k}" for k in range(BITS))
+
+    # the found code at each supply end, at the corner's temperature
+    supply_ends = []
+    for supply in SUPPLY_ENDS:
+        supply_ends += [f"alter vdd dc={supply}", f"alter vccd dc={supply}"]
+        supply_ends += [f"alter vhold{k} dc=$hold_v{supply * 100:.0f}_{k}" for k in range(BITS)]
+        supply_ends += ["ac dec 400 200k 13Meg", "let h = mag(v(bp)/v(vin))",
+                        f"wrdata {supply_name(supply)}.data h"]
     msb_first = range(BITS - 1, -1, -1)
     text = DECK.format(
         header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
@@ -205,9 +216,14 @@ def write_deck(run, env):
         find_code="\n".join(f"meas tran c{k} find v(logic{k}) at={READ_CODE}u" for k in range(BITS)),
         code_sum=" + ".join(f"{2 ** k}*{term}" for k, term in enumerate(found)),
         levels=levels, hold_found=hold_found, hold_found_corner=hold_corner,
+        supply_ends="\n".join(supply_ends),
         hold_zero=hold_lines([0] * BITS, vdd), hold_full=hold_lines([1] * BITS, vdd),
         trim_temp=TRIM_TEMP, corner_vdd=corner_vdd, corner_temp=env["SIGNOFF_TEMP"])
     (run / "trim.sp").write_text(text)
+
+
+def supply_name(supply):
+    return f"ac_supply_{supply * 100:.0f}"
 
 
 def compile_logic(run):
@@ -271,7 +287,7 @@ def main():
     freq, (magnitude, phase) = measure.read_wrdata(run / "ac_trim.data", 2)
     figures["ac_trim"] = measure.bandpass_f0_q(freq, magnitude)
     peak_phase = float(np.interp(np.log(figures["ac_trim"][0]), np.log(freq), phase))
-    for name in ("ac_code0", "ac_code127", "ac_corner"):
+    for name in ["ac_code0", "ac_code127", "ac_corner"] + [supply_name(s) for s in SUPPLY_ENDS]:
         freq, (magnitude,) = measure.read_wrdata(run / f"{name}.data", 1)
         figures[name] = measure.bandpass_f0_q(freq, magnitude)
     if figures["ac_code0"][0] <= figures["ac_code127"][0]:
@@ -285,6 +301,12 @@ def main():
     print(f"f0_trim_mhz = {figures['ac_trim'][0] / 1e6:.5f}")
     print(f"f0_mhz = {figures['ac_corner'][0] / 1e6:.5f}")
     print(f"q = {figures['ac_corner'][1]:.4f}")
+
+    low, high = (figures[supply_name(supply)] for supply in SUPPLY_ENDS)
+    for supply, (f0, q) in zip(SUPPLY_ENDS, (low, high)):
+        print(f"at {supply} V and {env['SIGNOFF_TEMP']} C: f0 {f0 / 1e6:.5f} MHz, Q {q:.4f}")
+    print(f"f0_supply_pct = {measure.spread_pct(low[0], high[0]):.3f}")
+    print(f"q_supply_pct = {measure.spread_pct(low[1], high[1]):.3f}")
 
 
 if __name__ == "__main__":

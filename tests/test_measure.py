@@ -224,3 +224,18 @@ def test_noise_shares_garbled_fails(tmp_path):
         noise_shares.read_contributions(path)
     with pytest.raises(measure.MeasureError):
         noise_shares.read_contributions(tmp_path / "absent.txt")
+
+
+# ----------------------------------------------------------------------
+# spread over supply
+# ----------------------------------------------------------------------
+def test_spread_known_answer():
+    assert measure.spread_pct(1.5385, 1.5731) == pytest.approx(2.2239, abs=1e-3)
+    assert measure.spread_pct(1.5731, 1.5385) == pytest.approx(2.2239, abs=1e-3)
+    assert measure.spread_pct(1.0, 1.0) == 0
+
+
+@pytest.mark.parametrize("values", [(0.0, 1.6), (1.6, -1.6), (float("nan"), 1.6), (1.6, None)])
+def test_spread_of_bad_values_fails(values):
+    with pytest.raises(measure.MeasureError):
+        measure.spread_pct(*values)
