@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 CONFIG   := signoff/biquad.toml
 CONFIGS  := signoff/biquad.toml signoff/crossing.toml signoff/ddccta.toml
-CROSSING := ss_lowres ff_cold ff_hot_lowv
+CROSSING := ss_lowres ff_cold ff_hot_lowv ss_hot ss_hot_lowres
 BLOCKS   := ddccta_dc ddccta_ota ddccta_xloop ddccta_noise bias_dc bias_startup follower_ac follower_tran follower_noise cap_bank_ac
 WHOLE    := trim thd stability startup noise
 RECORDS  := doc/records

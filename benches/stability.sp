@@ -30,14 +30,14 @@ xclead1_open vin_o z_o sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xclead2_open o_o z_o sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xbank1_open z_o code0 code1 code2 code3 code4 code5 code6 0 cap_bank
 xbank2_open o_o code0 code1 code2 code3 code4 code5 code6 0 cap_bank
-xfvcm_open vcm vcm_buf_o ib_vcm_o vdd 0 follower units=8 wc=26 lz=3.0
+xfvcm_open vcm vcm_buf_o ib_vcm_o vdd 0 follower units=6 wc=28 lz=4.0
 xcvcm_open vcm_buf_o 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrref_open vcm vcm_rc_o 0 sky130_fd_pr__res_high_po_0p35 l=2009
 xcref_open vcm_rc_o 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xfbp_open z_o bp_o ib_bp_o vdd 0 follower units=8 wc=26 lz=2.75
-xflp_open o_o lp_o ib_lp_o vdd 0 follower units=6 wc=30 lz=4.5
+xfbp_open z_o bp_o ib_bp_o vdd 0 follower units=3 wc=32 lz=6.5
+xflp_open o_o lp_o ib_lp_o vdd 0 follower units=3 wc=34 lz=7.5
 xrhp_open x_o hp_in_o 0 sky130_fd_pr__res_high_po_0p35 l=29.2
-xfhp_open hp_in_o hp_o ib_hp_o vdd 0 follower units=8 wc=26 lz=7.5
+xfhp_open hp_in_o hp_o ib_hp_o vdd 0 follower units=3 wc=32 lz=14
 cw_z_open  z_o  0 40f $ estimated wire load, as in the top level
 cw_o_open  o_o  0 40f $ estimated wire load, as in the top level
 cw_x_open  x_o  0 30f $ estimated wire load, as in the top level

@@ -7,7 +7,7 @@
 * the one-sided search lands centred. benches/trim.py
 * reads the plain numbers of this file, and the decks include it.
 
-.param follower_lag_rad = 0.0316
+.param follower_lag_rad = 0.0478
 .param core_lag_rad     = 0.0007
 .param half_step_rad    = 0.0072
 .param phase_target_rad = {-(follower_lag_rad + core_lag_rad + half_step_rad)}

@@ -623,3 +623,251 @@ failed on a correct trim_search (logic bench on the model parameters of
 make model-parameters). The expected code is now the highest code whose
 flag is raised, and the nearest code is kept in the trim replay record.
 
+
+8. Margins of the core
+======================
+
+The landed core was probed at 1.62 V at both temperature ends, under
+mismatch, and for supply injection. The entries below are the failures
+that came out and the passes that fixed or did not fix them. "Sign-off
+run" means ``signoff run signoff/biquad.toml`` (tt, ss_cold, ff_hot) or
+``signoff run signoff/crossing.toml`` (ss_lowres, ff_cold, ff_hot_lowv,
+ss_hot, ss_hot_lowres) on the extracted DDCCTA with the other blocks on
+the schematic; the final figures are those of the runs of 24 December
+2026 on the design as committed.
+
+8.1 OTA fold sources in triode at 1.62 V
+----------------------------------------
+
+The operating-margin bench (benches/margin.py, schematic) put the OTA's
+fold sources xpfo1 and xpfo2 in triode at every corner at 1.62 V:
+-51 mV at ss with low resistors, -32 mV at ff_hot_lowv, -27 mV at ss_hot
+and -18 mV at ff_cold. The fold cascodes xpco1 and xpco2 carried 6 to
+9 uA in w=8 l=1, biased from xpb6 at 2.5 uA in the same size, so their
+larger Vsg was taken from the fold sources' Vds. The OTA had always run
+with part of its signal current lost in that output conductance, and
+f0 and Q fell together with the supply: 2.2% and 1.9% between 1.98 and
+1.62 V at ff, 85 C.
+
+Hand headroom budget of the fold branch at ss, 85 C, 1.62 V, resistors
+low (constant-gm bias, so each I x R drop holds over corners while the
+currents follow 1/R):
+
+.. list-table::
+   :header-rows: 1
+
+   * - from vdd down
+     - drop (V)
+     - reason
+   * - xrfo, 5 kOhm at 20 uA
+     - 0.10
+     - degeneration against the fold noise
+   * - xpfo, w=80 l=2, 26 uA hot with low R
+     - 0.13 Vdsat + 0.05
+     - 50 mV margin on the gm path
+   * - fold-source drain
+     - 1.34
+     - set by the replica xrbo at 0.30 V below vdd plus the cascode's Vsg
+   * - xpco, w=36 l=1 at 7.5 uA, same density as xpbo (w=24 l=1 at 5 uA)
+     - Vsg as the replica
+     - the cascode takes no more than its replica
+   * - o at mid-rail
+     - 0.90
+     - leaves about 0.4 V on xpco
+   * - xno2, the replica's sink, lvt at 5 uA
+     - 0.13 Vdsat + 0.05
+     - shares what the replica leaves with xpfo
+
+Fix (R24, R26): the OTA fold cascodes get a replica of their own (xno2,
+xpbo, xrbo) at their density, the fold sources grow to w=80 l=2 with
+1p41 source resistors, and gm is re-centred on 60 uS with 11.4 kOhm of
+0p69 degeneration a side. Sign-off runs, smallest Vds - Vdsat on the gm
+path at 1.62 V over -40 and 85 C: 57.3 (tt), 58.8 (ss_cold), 55.3
+(ff_hot), 53.8 (ss_lowres), 58.8 (ff_cold), 55.3 (ff_hot_lowv), 58.8
+(ss_hot) and 53.8 mV (ss_hot_lowres); the smallest device is xpfo1 at
+-40 C, or xno2 at 85 C with low resistors. The f0 spread between 1.62 and
+1.98 V with the code held is 0.077 to 0.357% over all eight (limit 0.6%).
+
+The followers' devices under 50 mV, which the bench lists and which the
+follower rows cover (R23), at ss_hot: the bp follower's xmbc (-27.5 mV at
+-40 C, -60.4 mV at 85 C, by design) and xmpc1 (-36.7 mV at 85 C), and the
+hp follower's xmp1 and xmp2 (35.3 to 47.1 mV).
+
+8.2 Bias replicas short of their own margin
+-------------------------------------------
+
+With the OTA fold fixed, the bench named the DDCC bias replicas next
+(schematic, ss, 85 C): xpb3 at -5.6 mV, xnb6 at +21 mV and xnc2 at
++47 mV. Each replica sits one resistor drop from a rail, and the drops
+had been set at 27 C. The drops were cut to what the devices they bias
+need at 85 C with low resistors: xrb2 from 200 to 168 kOhm, xrb6 from 140
+to 118 kOhm, xrb3 from 110 to 95 kOhm, and xrb1 raised from 100 to 110
+kOhm for the X and Z sources. No bias device is now the smallest on the
+gm path at any corner (8.1).
+
+8.3 The kit bins by finger width
+--------------------------------
+
+The first layout of the new core drew xpf1 and xpf2 in 11 fingers while
+the schematic held one wide device. The kit's models are binned by the
+width of one finger, so the layout picked another bin: 93.5 uA against
+89.0 uA in the fold sources, and the X and Z copies drawn as 2 x 4 um
+against the replica xmpr in one 8 um finger had an 18% copy error. The
+extracted gm-path margin fell to -39.1 mV at tt. Every split device of
+ip/ddccta.sp now carries nf equal to its drawn fingers (xpf w=201.6 nf=24,
+xmp, xmpz and xmpr nf=2, and so on), so that schematic and layout use
+one bin, and matched copies have equal fingers. The kit's mismatch goes
+with the total area (sqrt(l w mult) in its Vth term), so the fingers do
+not change the offset sigma.
+
+8.4 Supply ripple through the X loop's compensation
+---------------------------------------------------
+
+The landed core passed 1 V on vdd to lp at -38.5 dB at 100 kHz and
+-13.0 dB at 1.6 MHz (tt). xcc and xrz held gp to vss above a few hundred
+kHz while the sources of xmp, xmpz and xmpr moved with vdd, so the Z copy
+injected 13 uA/V into z at 1.6 MHz (R25). The network now returns to vdd
+(xcc 4.5 pF, xrz 1.82 kOhm, with the X loop's crossover held).
+
+The block bench benches/blocks/ddccta_supply.sp (with z and o held, each
+branch read through a probe source; schematic, tools/blocksim at tt,
+ss_cold and ff_hot) gives, per volt of vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - into z at 100 kHz (uA/V)
+     - 0.036
+     - 0.027
+     - 0.038
+   * - into z at 1.6 MHz (uA/V)
+     - 0.27
+     - 0.30
+     - 0.24
+   * - into o at 1.6 MHz (uA/V)
+     - 0.32
+     - 0.33
+     - 0.33
+
+The pfet and nfet halves of each branch still carry 1.3 to 4.7 uA/V each,
+and they cancel. Each pfet gate line, as the fraction of the ripple that
+its gate misses against its source at 1.6 MHz (tt to ff_hot): gp 2.1 to
+2.4%, vbp 2.6 to 3.0%, pg 2.1 to 2.2%, vbpo 7.8 to 7.9%, vbpc 13.8 to
+14.5%, vbpg 13.6 to 14.4%, vbpgo 17.1 to 18.9%. The cascode gate lines miss
+most, but a cascode's gate ripple reaches its drain only through its own
+output conductance, so none of them sets a row. Sign-off runs: psrr from
+vdd to lp 57.1 to 60.8 dB at 100 kHz (limit 40) and 33.6 to 37.2 dB at
+1.6 MHz (limit 30) over the eight corners and crossings.
+
+8.5 Noise at ss_hot: three passes
+---------------------------------
+
+The hot, high-resistor crossing (ss, 85 C, 1.62 V, resistors and
+capacitors high) is the noisiest: high resistors lower every bias
+current, and 85 C raises 4kT. Hand budget at that corner against the
+project aim of 135 uVrms: core 124, lp and vcm
+followers 29 each, R1 26, reference filter 20, the rest 10 (root sum of
+squares 135). The schematic noise bench at ss_hot (tools/topsim noise
+ss_hot) on the core of 8.1 gave 152.0 uVrms, by group: DDCC tails 63.4,
+OTA fold-source resistors 52.9, DDCC fold sources 52.6, OTA degeneration
+44.8, X and Z sources 38.2, OTA fold sources 34.6, OTA mirror 31.7, DDCC
+pair resistors 30.3, vcm follower 29.3, lp follower 28.7, R1 26.0,
+reference filter 20.0.
+
+1. DDCC pairs and tails at 1.4 times the current (56 uA tails over
+   5.36 kOhm, the same 0.3 V full scale): 144.2 uVrms (schematic).
+2. The above with split devices drawn as fingers (8.3), fold sources at
+   l=2 and the DDCC fold mirror degenerated by 4.5 kOhm: 143.6 uVrms
+   (schematic), 145.0 uVrms in the sign-off run with the followers of
+   8.7 (extracted; crossing run 144.9). Core 134.5, vcm follower 29.4,
+   lp follower 29.2, R1 26.0, reference filter 20.0, bias 9.6 uVrms.
+3. OTA tail from 25 to 17.5 uA with 9 kOhm of degeneration: 142.3 uVrms
+   (schematic), but the OTA gm fell to 65.3 uS off its centre with a
+   1.58% spread, so the pass was not kept.
+
+A fourth trial for the offset (8.6, xmp, xmpz and xmpr at 32 um2) gave
+143.3 uVrms at ss_hot (schematic): the X and Z sources are thermal there,
+not flicker. The aim stays missed at ss_hot only, with 144.9 uVrms
+(sign-off run, extracted), and stands in the pending list. The
+specification's 150 uVrms holds at every corner and crossing, and the
+other seven give 97.3 to 128.0 uVrms. The drops that would cut the
+largest groups (fold-source and degeneration resistors) cannot grow at
+1.62 V without leaving the 50 mV of 8.1, and power at tt is 1.138 mW, so
+62 uW remain for core current.
+
+8.6 Offset: three passes
+------------------------
+
+The landed core had an lp offset sigma of 8.5 mV at tt. The offset bench
+(benches/blocks/offset_shares.py, schematic) refers every device's kit
+sigma to lp by its DC sensitivity, and checks the sum against whole-
+filter samples; doc/records/offset_shares.txt is its record.
+
+1. First core of the margins work (8.1 and 8.2 only): 11.2 mV sigma over
+   16 extracted samples at tt. Predicted 7.91 mV (schematic), led by the
+   OTA fold-source resistors (23%), the DDCC fold sources (15%; 4.7 mV of
+   lp per mV of their Vth), the X and Z pfet sources (12%), the DDCC tails
+   (11%), the DDCC pairs (9.5%) and the OTA degeneration (9%).
+2. The committed core: fold-source resistors in 1p41 (a quarter of the
+   sigma per ohm), DDCC fold sources at 403 um2, DDCC pairs at twice the
+   area, degeneration in 0p69. Predicted 5.96 mV, whole-filter samples
+   3.87 mV over 8 seeds (schematic, the linear sum within 0.35 mV rms of
+   each sample). Sign-off runs: -6.3 to +14.2 mV over 8 samples at tt,
+   ss_cold and ff_hot (6 of 24 outside +/-10 mV), and -5.9 to +14.1 mV at
+   the crossings (10 of 40). The same seeds give nearly the same offset at
+   every corner, so two seeds (3 and 7) fail everywhere.
+3. X and Z pfet sources (the largest group left, 22%) at four times the
+   area, w=16 l=2: predicted 5.45 mV, and the X loop's phase margin at
+   ss_lowres fell from 64.7 to 57.1 deg (schematic), about 51 deg after
+   the usual 6 deg of extraction. Not kept.
+
+The row needs a sigma near 3.3 mV for 64 samples to sit inside +/-10 mV,
+a quarter of today's variance. The remaining variance is spread over ten
+groups of 4 to 22% each, the lp and vcm followers included, so every one
+of them would need four times its area. The row stands in the pending
+list with its best figure.
+
+8.7 Follower current against the core's noise
+---------------------------------------------
+
+The four followers drew about 300 uA against 250 uA in the DDCCTA (R27).
+A fixed lag or output impedance is trimmed out, so each follower needs
+only the current that its spread over corners, its 2 pF load, its phase
+margin and its noise share ask. Each output stage was cut from 6 or 8
+units to 3 (bp 155 to 110 uA, lp 70 to 55 uA, hp 40 to 28 uA), and the
+vcm follower from 8 to 6 units with a 30 uA output stage into R1 and
+2 pF (80 to 70 uA). The 30 uA pull-up of the bp follower slews 2 pF at
+15 V/us, against 0.5 V/us for a 150 mV sine at 500 kHz. Power at tt went
+from 1.291 mW (the core of 8.1 with the landed followers, over the 1.2 mW
+limit) to 1.138 mW (sign-off run). The bp follower's lag at the trim flag
+grew from 31.8 to 47.8 mrad, spread 35.7 to 63.6 mrad over the corners,
+so the tester's phase target was moved (benches/tester_target.sp).
+Sign-off runs: trimmed f0 at the trim condition 1.5846 to 1.6124 MHz,
+worst follower phase margin 60.3 to 74.1 deg, THD 0.28 to 0.59%, over the
+corners that each row covers.
+
+8.8 An operating point read as failed
+-------------------------------------
+
+The model's core runs (model/blocks.py) stopped with "no clean operating
+point" on the new core, whose ngspice log read "Dynamic gmin stepping
+failed" and then "True gmin stepping completed". ngspice tries each
+stepping method only after the one before has failed, so the first
+message is no failure of the operating point. The log is now read by
+clean_operating_point: the point is clean when no transient fallback,
+singular matrix or error is logged and the last stepping method that ran
+completed. Its cases (a true-gmin rescue, a last method that failed, a
+transient fallback) are in tests/cases/op_logs.
+
+8.9 Trims timed out under two sign-off runs
+-------------------------------------------
+
+Three f0_mismatch trims of the crossing configuration timed out when the
+biquad and crossing configurations ran at once on the same cores. The
+bench's time-out is a count of minutes per bench in signoff/benches.toml;
+the runs are now made one configuration at a time, as ``make test`` does,
+and no trim timed out in the sign-off runs of 24 December 2026.

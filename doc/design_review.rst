@@ -13,7 +13,9 @@ the plan later added four cases, C1 to C4. The first circuit's figures led
 to revision 2 of the plan, whose review added R9 to R15, and a review of
 the changes made while sizing revision 2 (lead MIMs, common-tail OTA,
 wider DDCC full scale) added R16 to R18, all by hand calculation without
-simulation. Every finding is listed below with the fix taken and the run or
+simulation. A third round on the signed-off design added R19 to R23 for
+the power-down mode and the bank array, and R24 to R27 from probes of the
+core (operating point and supply injection). Every finding is listed below with the fix taken and the run or
 test that covers it.
 
 2. Findings
@@ -292,3 +294,99 @@ named.
        55.3 uVrms at tt, the largest group, which is recorded as the next
        lever for the stretch goal.
      - noise bench device list at tt
+
+3. Third round
+==============
+
+R19 to R22 belong to the power-down mode and to the bank array, which
+are not built yet; they are answered when those are. R23 to R27 are
+answered by the margins work (design notes, section 8). Figures are from
+the sign-off runs of 24 December 2026 (extracted DDCCTA, other blocks on
+the schematic) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - run
+   * - R19
+     - The start-up pull-up conducts with its gate pulled to vss in
+       power-down.
+     - fatal to off_ua
+     - Not built yet: the power-down mode does not exist in this design.
+     - none yet
+   * - R20
+     - The reference filter starts uncharged after power-on, so the first
+       wake takes about 170 us.
+     - fatal to wake_us
+     - Not built yet: the power-down mode does not exist in this design.
+     - none yet
+   * - R21
+     - Splitting the fixed plates of the banks to unit size widens their
+       corner spread and eats the trim range.
+     - serious
+     - Not built yet: the banks are not yet one array. Trimmed codes
+       today span 0 (ff_cold) to 115 (ss_lowres, ss_hot_lowres), so five
+       codes from the bank's ends are missed at ff_cold.
+     - trim bench at every corner and crossing
+   * - R22
+     - en floats when vdd is up and vccd is down.
+     - serious
+     - Not built yet: there is no en pin in this design.
+     - none yet
+   * - R23
+     - The 50 mV saturation rule contradicts two follower devices that
+       are below it by design.
+     - minor
+     - The rule holds on the gm path (DDCCTA, its bias and the bias
+       block): 53.8 to 58.8 mV over the eight corners and crossings. The
+       bench lists the followers' devices under 50 mV with their figures:
+       at ss_hot the bp follower's xmbc at -27.5 and -60.4 mV and xmpc1 at
+       -36.7 mV, the hp follower's xmp1 and xmp2 at 35.3 to 47.1 mV. The
+       follower rows (phase margin 60.3 to 74.1 deg, THD, noise) show that
+       they still work.
+     - operating-margin bench (row gm_margin) at every corner and
+       crossing
+   * - R24
+     - The OTA's fold sources leave saturation at slow, 85 C, 1.62 V with
+       low resistors (-51 mV).
+     - fatal to f0 under mismatch
+     - Hand headroom budget of the fold branch (design notes 8.1); the
+       fold cascodes biased from a replica of their own density, fold
+       sources at w=80 l=2 over 1p41 resistors, bias replica drops cut
+       (8.2). Held f0 over 8 samples at ss_hot_lowres 1.5375 to
+       1.5438 MHz, and 1.5339 to 1.6649 MHz over every corner and
+       crossing.
+     - operating-margin bench; rows f0_supply and f0_mismatch
+   * - R25
+     - The X loop's compensation returns gp, a pfet gate line, to vss.
+     - fatal to psrr
+     - The network returns to vdd. The supply block bench puts 0.24 to
+       0.30 uA/V into z at 1.6 MHz (13 uA/V before), and lists every pfet
+       gate line (design notes 8.4). vdd to lp: 57.1 to 60.8 dB at
+       100 kHz, 33.6 to 37.2 dB at 1.6 MHz. X-loop phase margin 58.6 to
+       71.3 deg.
+     - rows psrr_100k and psrr_1m6 at every corner and crossing; block
+       bench ddccta_supply
+   * - R26
+     - The OTA's fold cascodes sit three times denser than the replica
+       that biases them, so the fold sources are in triode at every corner
+       at 1.62 V.
+     - fatal to f0_supply
+     - Own replica xno2, xpbo, xrbo at the cascodes' density, gm re-centred
+       on 60 uS with 11.4 kOhm of degeneration a side. f0 spread over
+       supply 0.077 to 0.357% (limit 0.6%), Q at tt 0.990.
+     - rows f0_supply, gm_margin and q
+   * - R27
+     - The four followers draw more supply current than the DDCCTA.
+     - limits noise at 1.2 mW
+     - Output stages cut to what their spread, load, phase margin and
+       noise ask (design notes 8.7); power at tt 1.138 mW, and the current
+       went to the DDCC pairs and tails. lp noise 97.3 to 144.9 uVrms; the
+       project aim of 135 uVrms is missed at ss_hot only and stands in the
+       pending list.
+     - rows power, follower_pm, noise and noise_margin

@@ -17,7 +17,7 @@ xbias ib_ddcc ib_ota ib_bp ib_lp ib_hp ib_vcm vdd vss bias
 * DDCCTA and Grounded Passive Elements.
 xcore vin z o x x z o vcm_rc ib_ddcc ib_ota vdd vss ddccta
 
-xr1 x vcm_buf vss sky130_fd_pr__res_high_po_0p35 l=13.3 $ R1 14.2 kOhm, same width as the OTA degeneration
+xr1 x vcm_buf vss sky130_fd_pr__res_high_po_0p35 l=13.3 $ R1 14.2 kOhm
 xclead1 vin z sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF lead, cancels the X loop lag at f0
 xclead2 o z sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ with xclead1, sC (vin + o - z) into z
 
@@ -29,7 +29,7 @@ xbank2 o code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 vss cap_bank $ 
 * ----------------------------------------------------------------------
 * vcm_buf returns R1 only. The OTA reference takes vcm through its own
 * 8 kHz filter, so the vcm follower's noise does not reach lp twice.
-xfvcm vcm vcm_buf ib_vcm vdd vss follower units=8 wc=26 lz=3.0 $ 80 uA, its output impedance at f0 adds to R1 and enters the trim
+xfvcm vcm vcm_buf ib_vcm vdd vss follower units=6 wc=28 lz=4.0 $ 70 uA, 30 uA output stage into R1 and 2 pF
 xcvcm vcm_buf vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF decoupling of the R1 return
 
 xrref vcm vcm_rc vss sky130_fd_pr__res_high_po_0p35 l=2009 $ 2 MOhm
@@ -39,9 +39,9 @@ xcref vcm_rc vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, 8 kHz with 2 MOhm
 * Output followers
 * ----------------------------------------------------------------------
 * The bp follower runs at twice the bias, because its lag enters the trim.
-xfbp z bp ib_bp vdd vss follower units=8 wc=26 lz=2.75    $ 155 uA at 10 uA, 3.7 kOhm holds ff_cold
-xflp o lp ib_lp vdd vss follower units=6 wc=30 lz=4.5     $ 70 uA, 1.8 pF Cc keeps p2 over the crossover
-xfhp hp_in hp ib_hp vdd vss follower units=8 wc=26 lz=7.5 $ 40 uA at 2.5 uA, Rz doubled with 1/gm6
+xfbp z bp ib_bp vdd vss follower units=3 wc=32 lz=6.5    $ 110 uA at 10 uA, its lag at f0 enters the trim
+xflp o lp ib_lp vdd vss follower units=3 wc=34 lz=7.5     $ 55 uA, 2.3 pF Cc keeps p2 over the crossover
+xfhp hp_in hp ib_hp vdd vss follower units=3 wc=32 lz=14 $ 28 uA at 2.5 uA, Rz grows with 1/gm6
 
 * Near its own crossover the hp follower's input loads x hard enough to
 * take 25 deg from the X loop's margin, so it is fed through 30 kOhm.

@@ -21,11 +21,13 @@ proc fail {message} {
 # Rows from bottom to top. A braced pair is interleaved ABBA between
 # dummies, every other name is placed alone. Each row holds one device type.
 set rows {
-    {{xra xrb} {xro1 xro2} {xrsn xrsnz} xrsd {xrnm1 xrnm2} {xrmo1 xrmo2} {xrfo1 xrfo2} xrpo xrz xrb1 xrb2 xrb3 xrb6}
-    {xnb0 xnb1 xnb2 xnb6 xno0 xno1 xnto {xnta1 xnta2} {xntb1 xntb2}}
+    {{xro1 xro2}}
+    {{xra xrb} {xrfo1 xrfo2}}
+    {{xrsn xrsnz} xrsd {xrnm1 xrnm2} {xrmo1 xrmo2} xrpo xrbo xrz xrb1 xrb2 xrb3 xrb6}
+    {xnb0 xnb1 xnb2 xnb6 xno0 xno1 xno2 xnto {xnta1 xnta2} {xntb1 xntb2}}
     {{xnco1 xnco2} {xnmo1 xnmo2} xnb3 xnb4 {xnm1 xnm2} {xnc1 xnc2} xnr xnrm xnd {xmn xmnz} {xnxc xnzc}}
     {{xpco1 xpco2} {xpc1 xpc2} xpia xmpr {xmp xmpz} {xpxc xpzc}}
-    {xpb1 xpb2 xpb3 xpb4 xpb6 xpo1 {xpfo1 xpfo2} {xpf1 xpf2}}
+    {xpb1 xpb2 xpb3 xpb4 xpb6 xpo1 xpbo {xpfo1 xpfo2} {xpf1 xpf2}}
     {{xmo1 xmo2} {xma1 xma2} {xmb1 xmb2}}
     {xcro xcc}
 }
@@ -112,7 +114,9 @@ proc device_kind {model} {
         sky130_fd_pr__nfet_01v8 -
         sky130_fd_pr__nfet_01v8_lvt {return nfet}
         sky130_fd_pr__pfet_01v8 {return pfet}
-        sky130_fd_pr__res_high_po_0p35 {return res}
+        sky130_fd_pr__res_high_po_0p35 -
+        sky130_fd_pr__res_high_po_0p69 -
+        sky130_fd_pr__res_high_po_1p41 {return res}
         sky130_fd_pr__cap_mim_m3_1 {return mim}
     }
     fail "no drawing for model $model"
@@ -211,11 +215,18 @@ proc on_grid {name n} {
 }
 
 # segment counts, even and equal within a pair
+# A MOS line gives its drawn count as nf, so that the schematic's models
+# bin by finger width as the extracted fingers do. An nf above the count
+# that the width needs draws more fingers.
 set count [dict create]
 foreach row $rows {
     foreach group $row {
         set n 1
-        foreach name $group {set n [expr {max($n, [split_count $name])}]}
+        foreach name $group {
+            set n [expr {max($n, [split_count $name])}]
+            set params [dict get $devices $name params]
+            if {[dict exists $params nf]} {set n [expr {max($n, int([dict get $params nf]))}]}
+        }
         set step [expr {[llength $group] == 2 ? 2 : 1}]
         set kind [device_kind [dict get $devices [lindex $group 0] model]]
         if {$kind eq "res" && $n == 1} {
@@ -231,7 +242,13 @@ foreach row $rows {
             incr n $step
             if {[incr tries] > 20} {fail "$group: no split puts the fingers on the grid"}
         }
-        foreach name $group {dict set count $name $n}
+        foreach name $group {
+            dict set count $name $n
+            set params [dict get $devices $name params]
+            if {$kind ni {nfet pfet}} continue
+            set given [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
+            if {$given != $n} {fail "$name is drawn as $n fingers, its line gives nf=$given"}
+        }
     }
 }
 
@@ -679,6 +696,7 @@ foreach net [net_order [dict keys $net_channels]] {
 
 # stubs up to their tracks
 set track_span [dict create]
+set track_vias [dict create]
 foreach stub $all_stubs {
     lassign $stub net sx sy needs_via1 end r
     if {$needs_via1} {via1_at $sx $sy} else {via2_at $sx $sy}
@@ -690,11 +708,25 @@ foreach stub $all_stubs {
     paint_um m2 [expr {$sx - $stub_w / 2}] [expr {min($sy, $ty)}] [expr {$sx + $stub_w / 2}] [expr {max($sy, $ty)}]
     via2_at $sx $ty
     set key [list $r $net]
+    dict lappend track_vias $key $sx
     if {[dict exists $track_span $key]} {
         lassign [dict get $track_span $key] lo hi
         dict set track_span $key [list [expr {min($lo, $sx)}] [expr {max($hi, $sx)}]]
     } else {
         dict set track_span $key [list $sx $sx]
+    }
+}
+
+# Two via pads of one net on one track closer than the metal2 spacing are
+# bridged, since a stub rising from below can land beside one dropping from
+# above.
+dict for {key xs} $track_vias {
+    set ty [dict get $track_y {*}$key]
+    set xs [lsort -real $xs]
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+        if {$xb - $xa > 0.0 && $xb - $xa < 0.42} {
+            paint_um m2 [expr {$xa - 0.14}] [expr {$ty - 0.19}] [expr {$xb + 0.14}] [expr {$ty + 0.19}]
+        }
     }
 }
 

@@ -119,10 +119,25 @@ def run_deck(folder, name, env=None):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or f"{name} finished" not in log:
         raise BlockError(f"ngspice did not finish {name}.sp; see {folder / name}.log")
-    # a failed operating point falls back to a transient one without an error
-    if re.search(r"stepping failed|singular matrix|^\s*error", log, re.M | re.I):
+    if not clean_operating_point(log):
         raise BlockError(f"no clean operating point in {name}.sp; see {folder / name}.log")
     return log
+
+
+# ngspice tries Newton, then dynamic gmin, true gmin and source stepping in
+# turn, and each later method starts only when the one before has failed. When
+# all have failed it falls back to a transient operating point without an
+# error. An operating point is clean when no fallback, singular matrix or error
+# is logged and the last stepping method that ran completed.
+STEPPING = re.compile(r"stepping (failed|completed)", re.I)
+UNCLEAN = re.compile(r"transient op|singular matrix|^\s*error", re.M | re.I)
+
+
+def clean_operating_point(log):
+    if UNCLEAN.search(log):
+        return False
+    outcomes = STEPPING.findall(log)
+    return not outcomes or outcomes[-1].lower() == "completed"
 
 
 PORT_LINE = re.compile(r"^port\s+(\w+)\s+(\w+)\s+(low|f0)\s+(\w+)\s+(\S+)\s+(\S+)\s*$")

@@ -296,7 +296,7 @@ def test_search_ends_on_the_last_raised_flag():
 
 def test_flags_follow_f0_against_the_target():
     from model import search
-    core = Core(gm=GM, r1=R1, tau_bp=3e-9)
+    core = Core(gm=GM, r1=R1, tau_bp=4.75e-9)  # the lag that the tester target holds
     bits = [{"mim": 36e-15 * 2 ** k, "plate": 1.4e-15 * 2 ** k} for k in range(7)]
     loads = Loads(fixed=4.0e-12, bits=bits)
     table = search.flags(core, loads)
@@ -305,4 +305,19 @@ def test_flags_follow_f0_against_the_target():
     f0 = Biquad.at_code(core, loads, code).f0()
     assert 1.58e6 < f0 < 1.62e6
     assert abs(code - search.nearest_code(core, loads)) <= 1
-    assert search.phase_target() == pytest.approx(-0.0395, abs=1e-6)
+    assert search.phase_target() == pytest.approx(-0.0557, abs=1e-6)
+
+
+# ----------------------------------------------------------------------
+# operating-point logs
+# ----------------------------------------------------------------------
+def test_operating_point_after_a_later_stepping_method_is_clean():
+    assert blocks.clean_operating_point((CASES / "op_logs" / "true_gmin.log").read_text())
+    assert blocks.clean_operating_point("Doing analysis at TEMP = 27.000000\nmargin finished\n")
+
+
+def test_operating_point_fallbacks_and_errors_are_not_clean():
+    assert not blocks.clean_operating_point((CASES / "op_logs" / "transient_op.log").read_text())
+    assert not blocks.clean_operating_point((CASES / "op_logs" / "last_failed.log").read_text())
+    assert not blocks.clean_operating_point("Warning: singular matrix:  check node x\n")
+    assert not blocks.clean_operating_point("Error: Transient op failed, timestep too small\n")

@@ -86,8 +86,9 @@ let miss_vbp  = mag(v(xcore.vbp) - v(vdd))
 let miss_vbpc = mag(v(xcore.vbpc) - v(vdd))
 let miss_vbpg = mag(v(xcore.vbpg) - v(vdd))
 let miss_vbpo = mag(v(xcore.vbpo) - v(vdd))
+let miss_vbpgo = mag(v(xcore.vbpgo) - v(vdd))
 let miss_pg   = mag(v(xbias.pg) - v(vdd))
-foreach line gp vbp vbpc vbpg vbpo pg
+foreach line gp vbp vbpc vbpg vbpo vbpgo pg
   let miss = miss_$line
   let high = miss[15]
   echo {$line}_miss_1m6 = $&high

@@ -30,15 +30,16 @@ OFFSET_LIMIT = 0.02
 
 # single-device check: name, model, w, l (um), gate and bulk nodes of offset_sigma.sp
 COPY_MOS = [
-    ("xpf1",  "sky130_fd_pr__pfet_01v8",     108, 1.5, "pg", "vdd"),
-    ("xpfo1", "sky130_fd_pr__pfet_01v8",     32,  2,   "pg", "vdd"),
-    ("xmp",   "sky130_fd_pr__pfet_01v8",     8,   1,   "pg", "vdd"),
-    ("xnta1", "sky130_fd_pr__nfet_01v8_lvt", 64,  2,   "nl", "0"),
-    ("xma1",  "sky130_fd_pr__nfet_01v8_lvt", 40,  0.5, "nl", "0"),
-    ("xnm1",  "sky130_fd_pr__nfet_01v8",     4,   1,   "ng", "0"),
-    ("xnmo1", "sky130_fd_pr__nfet_01v8",     4,   2,   "ng", "0"),
+    ("xpf1",  "sky130_fd_pr__pfet_01v8",     201.6, 2,  "pg", "vdd"),
+    ("xpfo1", "sky130_fd_pr__pfet_01v8",     80,   2,   "pg", "vdd"),
+    ("xmp",   "sky130_fd_pr__pfet_01v8",     8,    1,   "pg", "vdd"),
+    ("xnta1", "sky130_fd_pr__nfet_01v8_lvt", 90,   2,   "nl", "0"),
+    ("xma1",  "sky130_fd_pr__nfet_01v8_lvt", 80,   0.5, "nl", "0"),
+    ("xnm1",  "sky130_fd_pr__nfet_01v8",     11.2, 1,   "ng", "0"),
+    ("xnmo1", "sky130_fd_pr__nfet_01v8",     4,    2,   "ng", "0"),
 ]
-COPY_RESISTORS = [("xrfo1", 4.06), ("xro1", 7.9), ("xrmo1", 25.9)]
+# resistors: name, kit cell width, length (um)
+COPY_RESISTORS = [("xrfo1", "1p41", 20.6), ("xro1", "0p69", 22.4), ("xrmo1", "0p35", 25.9)]
 
 # nfet_01v8 scales its whole Vth term, mismatch included, by this geometry factor
 NFET_FACTOR = {
@@ -58,7 +59,7 @@ GROUPS = [
     ("OTA pair",                   r"xcore\.xmo[12]$",       "OTA input offset, into z"),
     ("OTA degeneration",           r"xcore\.xro[12]$",       "half tail x dR, OTA input offset"),
     ("OTA cascodes",               r"xcore\.x[pn]co[12]$",   "output conductance"),
-    ("OTA bias and tail",          r"xcore\.x(no[01]|po1|rpo|nto)$", "common to both sides"),
+    ("OTA bias and tail",          r"xcore\.x(no[012]|po1|rpo|nto|pbo|rbo)$", "common to both sides"),
     ("DDCC pairs",                 r"xcore\.xm[ab][12]$",    "DDCC input offset, into o"),
     ("DDCC pair resistors",        r"xcore\.xr[ab]$",        "no current at balance"),
     ("DDCC tails",                 r"xcore\.xnt[ab][12]$",   "tail difference x pair degeneration"),
@@ -329,11 +330,11 @@ def write_copies():
             instance = f"xcopy_{name}_{index}"
             lines.append(f"{instance} nd {gate} {bulk} {bulk} {model} w={width} l={length} {area}")
             devices.append(f"m.{instance}.m{model}")
-    for name, length in COPY_RESISTORS:
+    for name, width, length in COPY_RESISTORS:
         devices = lists.setdefault(f"copy_resistors_{len(lists) - len(COPY_MOS)}", [])
         for index in range(COPIES):
             instance = f"xcopy_{name}_{index}"
-            lines.append(f"{instance} rt 0 0 sky130_fd_pr__res_high_po_0p35 l={length}")
+            lines.append(f"{instance} rt 0 0 sky130_fd_pr__res_high_po_{width} l={length}")
             devices.append(f"r.{instance}.x0")
     lines.append(".control")
     for key, values in lists.items():
@@ -365,7 +366,7 @@ def copy_spread(log_text):
         mean = statistics.mean(row[1] for row in rows)
         referred = [(row[1] - mean) / row[2] for row in rows]
         result[name] = (statistics.stdev(row[0] for row in rows), statistics.stdev(referred))
-    for name, _ in COPY_RESISTORS:
+    for name, *_ in COPY_RESISTORS:
         rows = values.get(name, [])
         if len(rows) != COPIES or any(len(row) != 6 or row[0] <= 0 for row in rows):
             raise ProbeError(f"{len(rows)} copies of {name}, expected {COPIES}")
@@ -589,10 +590,10 @@ def report(rows, log, copies, check, kit, headroom=None):
         draw, referred = (value * 1e3 for value in copies[name])
         lines.append(f"{name:<8} {model[14:]:<28} {f'{width:g} x {length:g}':>12} {expected:>6.3f} mV "
                      f"{draw:>6.3f} mV {referred:>6.3f} mV {100 / math.sqrt(2 * (COPIES - 1)):>5.1f} %")
-    for name, length in COPY_RESISTORS:
+    for name, width, length in COPY_RESISTORS:
         spread_ohm, body, head = copies[name]
         expected = resistor_sigma(kit, body, head)
-        lines.append(f"{name:<8} {'res_high_po_0p35':<28} {f'0.35 x {length:g}':>12} {expected:>5.1f} Ohm "
+        lines.append(f"{name:<8} {'res_high_po_' + width:<28} {f'{body[0]:.2f} x {length:g}':>12} {expected:>5.1f} Ohm "
                      f"{'':>9} {spread_ohm:>5.1f} Ohm {100 / math.sqrt(2 * (COPIES - 1)):>5.1f} %")
 
     # groups
