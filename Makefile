@@ -92,9 +92,12 @@ thd-mismatch: $(GDS)
 
 # model parameters of every corner and crossing, from sign-off runs of the
 # model and noise benches, written to model/parameters
+# A row that misses (the noise aim at ss_hot) ends signoff sim with a
+# failure; the rows are judged by signoff run, so the sims go on here, and
+# records.py stops on any bench output that is missing or garbled.
 model-parameters: $(GDS)
-	signoff sim $(CONFIG) model noise --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/records/biquad
-	signoff sim signoff/crossing.toml model noise --corner $(subst $(space),$(comma),$(CROSSING)) --samples 0 -j 1 --out build/records/crossing
+	-signoff sim $(CONFIG) model noise --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/records/biquad
+	-signoff sim signoff/crossing.toml model noise --corner $(subst $(space),$(comma),$(CROSSING)) --samples 0 -j 1 --out build/records/crossing
 	python3 model/records.py parameters build/records
 
 # trim replay, f0 drift and noise by source from the model, recorded

@@ -148,12 +148,15 @@ The trim is made at 27 C and 1.8 V on every part.
 
 The figures of this section come from one run each of ``signoff run
 signoff/biquad.toml`` (corners) and ``signoff run signoff/crossing.toml``
-(crossings). In both, the DDCCTA is simulated from its Magic extraction and
-the bias, banks, followers and code buffers from their schematics. signoff
-labels these runs "on the schematic", because not every block is drawn.
-Only a run whose last line reads SIGNOFF PASS is signed off. The limits are
-the specification's. At each corner the code is found at 27 C and 1.8 V and
-then held at the corner's supply and temperature.
+(crossings) on 24 December 2026. In both, the DDCCTA is simulated from its
+Magic extraction and the bias, banks, followers and code buffers from their
+schematics. signoff labels these runs "on the schematic", because not every
+block is drawn. Only a run whose last line reads SIGNOFF PASS is signed
+off; both configurations end SIGNOFF OPEN, with the rows that miss (lp
+offset, and the noise aim at ss_hot) in signoff/pending. The limits are the
+specification's, except for rows marked "project", which are the
+project's own figures as an ADC front end. At each corner the code is found
+at 27 C and 1.8 V and then held at the corner's supply and temperature.
 
 4.1 Corners
 -----------
@@ -174,151 +177,273 @@ low). Their figures are given in the following table.
      - status
    * - trimmed code
      -
-     - 49
-     - 12
-     - 107
+     - 44
+     - 7
+     - 102
      -
    * - f0 at the trim condition (MHz)
      - 1.576 to 1.624
-     - 1.5999
-     - 1.6113
-     - 1.5903
+     - 1.5944
+     - 1.6124
+     - 1.5846
      - met
    * - f0 at the corner, code held (MHz)
      - 1.52 to 1.68
-     - 1.5999
-     - 1.5999
-     - 1.5731
+     - 1.5944
+     - 1.6492
+     - 1.5405
+     - met
+   * - f0 over 8 fixed-seed mismatch samples, code held (MHz)
+     - 1.52 to 1.68
+     - 1.5933 to 1.6070
+     - 1.6346 to 1.6649
+     - 1.5378 to 1.5470
      - met
    * - Q at the corner
      - 0.85 to 1.15
-     - 1.014
-     - 1.007
-     - 1.016
+     - 0.990
+     - 1.008
+     - 0.983
      - met
    * - Q over 8 fixed-seed mismatch samples
      - 0.85 to 1.15
-     - 0.978 to 1.054
-     - 0.971 to 1.048
-     - 0.981 to 1.054
+     - 0.982 to 1.012
+     - 0.990 to 1.034
+     - 0.974 to 1.003
+     - met
+   * - f0 spread from 1.62 to 1.98 V, code held (%), project
+     - 0.6 max
+     - 0.188
+     - 0.094
+     - 0.240
      - met
    * - lp noise, 1 kHz to 2 MHz (uVrms)
      - 150 max
-     - 127.2
-     - 115.0
-     - 134.0
+     - 123.1
+     - 113.2
+     - 128.0
+     - met
+   * - lp noise, project aim (uVrms)
+     - 135 max
+     - 123.1
+     - 113.2
+     - 128.0
      - met
    * - lp noise at tt, stretch goal (uVrms)
      - 80 max
-     - 127.2
+     - 123.1
      -
      -
      - missed
    * - lp THD, 150 mV peak at 500 kHz (%)
      - 1.0 max
-     - 0.378
-     - 0.575
-     - 0.263
+     - 0.414
+     - 0.586
+     - 0.282
+     - met
+   * - rejection from vdd to lp at 100 kHz (dB), project
+     - 40 min
+     - 58.1
+     - 57.1
+     - 57.7
+     - met
+   * - rejection from vdd to lp at 1.6 MHz (dB), project
+     - 30 min
+     - 35.3
+     - 33.6
+     - 36.7
+     - met
+   * - lp offset, vin at 0.9 V, 8 fixed-seed mismatch samples (mV), project
+     - -10 to 10
+     - -5.5 to 13.4
+     - -6.3 to 12.6
+     - -4.6 to 14.2
+     - missed, pending
+   * - smallest Vds - Vdsat on the gm path at 1.62 V, -40 and 85 C (mV), project
+     - 50 min
+     - 57.3
+     - 58.8
+     - 55.3
      - met
    * - worst follower phase margin (deg)
      - 55 min
-     - 67.1
-     - 65.8
-     - 64.2
+     - 70.3
+     - 69.6
+     - 66.8
      - met
    * - X-loop phase margin in place (deg)
      - 55 min
-     - 68.9
-     - 70.8
-     - 65.5
+     - 67.4
+     - 65.3
+     - 66.5
      - met
    * - bias settling after a 1 us or 100 us supply ramp (us)
      - 20 max
-     - 1.02
-     - 1.20
-     - 0.79
+     - 0.95
+     - 1.23
+     - 0.76
      - met
    * - idle power from both supplies (mW)
      - 1.2 max
-     - 1.172
+     - 1.138
      -
      -
      - met
 
 Noise is integrated by ``.noise`` over the lp output. The stretch goal of
-80 uVrms is missed at 127.2 uVrms and gates nothing. The largest noise
-groups and the hand budget are recorded in tekra-biquad design notes,
-Section 2.10.
-Power and the stretch goal are specified at tt only.
+80 uVrms is missed at 123.1 uVrms and gates nothing. The noise groups and
+the hand budgets are recorded in tekra-biquad design notes, Sections 2.10
+and 8.5. Power and the stretch goal are specified at tt only. The
+project's aim for f0 under mismatch is within +/-4% of 1.6 MHz at every
+sample; it is missed at ss_cold by one sample at 1.6649 MHz (+4.06%).
+Rejection is read at lp with 1 V of AC on vdd, vin and vcm held. The
+offset is lp minus vin with vin at 0.9 V DC; its sigma and the devices
+that set it are in tekra-biquad design notes, Section 8.6.
 
 THD at ss_cold over 8 fixed-seed mismatch samples (``make thd-mismatch``,
-DDCCTA extracted, the other blocks on the schematic) is 0.50 to 0.64%.
+DDCCTA extracted, the other blocks on the schematic) was 0.50 to 0.64% on
+the previous core, and has not been re-run on this one.
 
 4.2 Crossings
 -------------
 
 The crossings of process against passives and supply are ss_lowres (ss,
 1.62 V, -40 C, resistors and capacitors low), ff_cold (ff, 1.98 V, -40 C,
-resistors and capacitors high) and ff_hot_lowv (ff, 1.62 V, 85 C, resistors
-and capacitors low). Their figures are given in the following table.
+resistors and capacitors high), ff_hot_lowv (ff, 1.62 V, 85 C, resistors
+and capacitors low), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors
+high) and ss_hot_lowres (ss, 1.62 V, 85 C, resistors and capacitors low).
+Their figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 11 11 11 19
+   :widths: 28 12 9 9 9 9 9 15
 
    * - figure
      - limit
      - ss_lowres
      - ff_cold
      - ff_hot_lowv
+     - ss_hot
+     - ss_hot_lowres
      - status
    * - trimmed code
      -
-     - 118
-     - 6
-     - 107
+     - 115
+     - 0
+     - 102
+     - 7
+     - 115
      -
    * - f0 at the trim condition (MHz)
      - 1.576 to 1.624
-     - 1.5942
-     - 1.6066
-     - 1.5903
+     - 1.5904
+     - 1.6078
+     - 1.5846
+     - 1.6124
+     - 1.5904
      - met
    * - f0 at the crossing, code held (MHz)
      - 1.52 to 1.68
-     - 1.5734
-     - 1.6308
-     - 1.5385
+     - 1.6210
+     - 1.6463
+     - 1.5368
+     - 1.5637
+     - 1.5417
+     - met
+   * - f0 over 8 fixed-seed mismatch samples (MHz)
+     - 1.52 to 1.68
+     - 1.6120 to 1.6260
+     - 1.6115 to 1.6537
+     - 1.5339 to 1.5433
+     - 1.5546 to 1.5710
+     - 1.5375 to 1.5438
      - met
    * - Q at the crossing
      - 0.85 to 1.15
-     - 0.941
-     - 1.043
-     - 0.997
+     - 0.963
+     - 1.017
+     - 0.984
+     - 1.006
+     - 0.969
+     - met
+   * - f0 spread from 1.62 to 1.98 V (%), project
+     - 0.6 max
+     - 0.357
+     - 0.141
+     - 0.240
+     - 0.077
+     - 0.276
      - met
    * - lp noise, 1 kHz to 2 MHz (uVrms)
      - 150 max
-     - 98.5
-     - 121.0
-     - 132.0
+     - 97.3
+     - 116.7
+     - 127.2
+     - 144.9
+     - 124.3
+     - met
+   * - lp noise, project aim (uVrms)
+     - 135 max
+     - 97.3
+     - 116.7
+     - 127.2
+     - 144.9
+     - 124.3
+     - missed at ss_hot, pending
+   * - rejection from vdd to lp at 100 kHz (dB), project
+     - 40 min
+     - 57.7
+     - 58.2
+     - 58.3
+     - 57.8
+     - 60.8
+     - met
+   * - rejection from vdd to lp at 1.6 MHz (dB), project
+     - 30 min
+     - 36.4
+     - 33.8
+     - 36.3
+     - 34.0
+     - 37.2
+     - met
+   * - lp offset, 8 fixed-seed mismatch samples (mV), project
+     - -10 to 10
+     - -5.9 to 12.6
+     - -5.9 to 13.0
+     - -5.2 to 13.9
+     - -5.6 to 14.1
+     - -5.0 to 14.1
+     - missed, pending
+   * - smallest Vds - Vdsat on the gm path (mV), project
+     - 50 min
+     - 53.8
+     - 58.8
+     - 55.3
+     - 58.8
+     - 53.8
      - met
    * - worst follower phase margin (deg)
      - 55 min
-     - 57.5
-     - 72.1
-     - 64.1
+     - 60.3
+     - 74.1
+     - 67.2
+     - 72.7
+     - 64.8
      - met
    * - X-loop phase margin in place (deg)
      - 55 min
-     - 61.8
-     - 73.1
-     - 65.2
+     - 58.6
+     - 71.3
+     - 63.5
+     - 69.7
+     - 63.0
      - met
 
-THD, start-up and power are not rows of the crossing configuration. The
-block and whole-filter benches were run once at the crossings on the
-schematic by ``make crossing``, and their output is recorded in
-doc/records/crossing.txt.
+The project's aim for f0 under mismatch, +/-4%, is missed at ff_hot_lowv
+by one sample at 1.5339 MHz (-4.13%). THD, start-up and power are not rows
+of the crossing configuration. The block and whole-filter benches were run
+once at the crossings on the schematic by ``make crossing``, and their
+output is recorded in doc/records/crossing.txt.
 
 5. Trim procedure
 =================
@@ -473,7 +598,7 @@ source.
 The figure below shows the model's responses at tt and its trimmed code.
 
 .. image:: datasheet_responses.png
-   :alt: lp, bp and hp magnitude at tt, code 49, from the model
+   :alt: lp, bp and hp magnitude at tt, code 44, from the model
 
 6.2 Parameters
 --------------
@@ -488,6 +613,11 @@ wiring capacitances are read from the netlists with the PDK's MIM model.
 at every corner and crossing, adds the model's temperature and noise runs
 in the same folders, and writes the generated files of model/parameters.
 
+The files of model/parameters and the figures of Sections 6.3 to 6.6
+come from ``make model-parameters`` and ``make model-records`` run on
+24 December 2026 on the core of Section 4, at all eight corners and
+crossings.
+
 6.3 Agreement with the transistors
 ----------------------------------
 
@@ -496,8 +626,10 @@ model's f0 and Q with an .ac run of the whole circuit at the code that the
 corner's search finds, with the DDCCTA extracted. The figures of the runs
 of ``make model-parameters`` are given in the following table. The
 specification's limit on the f0 error is 2% at tt, ss_cold and ff_hot, and
-the crossings have no row. The transistor figures of this bench differ from
-those of the trim bench in Section 4 by 0.13% at most.
+the crossings have no row. The transistor f0 of this bench differs from the
+held f0 of the trim bench in Section 4 by 0.2 to 0.5% at the same code, and
+at ss_lowres and ss_hot_lowres the two searches end one code apart (116
+here, 115 in the trim bench).
 
 .. list-table::
    :header-rows: 1
@@ -510,47 +642,61 @@ those of the trim bench in Section 4 by 0.13% at most.
      - model Q
      - transistor Q
    * - tt
-     - 49
-     - 1.5954
-     - 1.5986
-     - 0.20
-     - 1.019
-     - 1.017
+     - 44
+     - 1.5916
+     - 1.5890
+     - 0.16
+     - 0.997
+     - 1.000
    * - ss_cold
-     - 12
-     - 1.5944
-     - 1.5979
-     - 0.22
-     - 1.012
-     - 1.011
+     - 7
+     - 1.6433
+     - 1.6408
+     - 0.16
+     - 1.019
+     - 1.022
    * - ff_hot
-     - 107
-     - 1.5698
-     - 1.5723
-     - 0.16
-     - 1.020
-     - 1.017
+     - 102
+     - 1.5393
+     - 1.5372
+     - 0.13
+     - 0.988
+     - 0.989
    * - ss_lowres
-     - 118
-     - 1.5693
-     - 1.5724
-     - 0.20
-     - 0.949
-     - 0.943
+     - 116
+     - 1.6107
+     - 1.6108
+     - 0.00
+     - 0.975
+     - 0.970
    * - ff_cold
-     - 6
-     - 1.6240
-     - 1.6288
-     - 0.30
-     - 1.043
-     - 1.047
+     - 0
+     - 1.6421
+     - 1.6384
+     - 0.23
+     - 1.017
+     - 1.029
    * - ff_hot_lowv
-     - 107
-     - 1.5352
-     - 1.5376
-     - 0.16
-     - 1.002
-     - 0.998
+     - 102
+     - 1.5349
+     - 1.5333
+     - 0.11
+     - 0.991
+     - 0.991
+   * - ss_hot
+     - 7
+     - 1.5625
+     - 1.5563
+     - 0.39
+     - 1.011
+     - 1.019
+   * - ss_hot_lowres
+     - 116
+     - 1.5335
+     - 1.5323
+     - 0.08
+     - 0.977
+     - 0.976
 
 The model is compared with the transistors on f0 and Q only.
 
@@ -561,8 +707,9 @@ The model is compared with the transistors on f0 and Q only.
 128 codes at 27 C and 1.8 V (doc/records/model_trim_replay.txt). At every
 corner and crossing the model's flag falls once with the code, and its own
 search ends on the code that the transistors' search finds. The code whose
-model f0 lies nearest 1.6 MHz differs from it by up to two codes (116
-against 118 at ss_lowres), because the search aims at the tester's phase
+model f0 lies nearest 1.6 MHz differs from it by up to three codes (99
+against 102 at ff_hot and ff_hot_lowv, 113 against 116 at ss_lowres and
+ss_hot_lowres), because the search aims at the tester's phase
 target, which holds the lags of the typical part. The figure below shows f0 against code
 at the trim condition, with each corner's trimmed code marked.
 
@@ -583,28 +730,37 @@ The totals are given in the following table.
      - drift at -40 C (%)
      - drift at 85 C (%)
    * - tt
-     - +0.36
-     - -1.48
+     - +2.14
+     - -2.87
    * - ss_cold
-     - +0.26
-     - -1.35
+     - +2.19
+     - -2.89
    * - ff_hot
-     - +0.44
-     - -1.61
+     - +2.08
+     - -2.84
    * - ss_lowres
-     - +0.04
-     - -1.39
+     - +2.08
+     - -2.86
    * - ff_cold
-     - +0.71
-     - -1.71
+     - +2.20
+     - -2.90
    * - ff_hot_lowv
-     - +0.44
-     - -1.61
+     - +2.08
+     - -2.84
+   * - ss_hot
+     - +2.19
+     - -2.89
+   * - ss_hot_lowres
+     - +2.08
+     - -2.86
 
-R1 with the vcm follower's output impedance moves f0 by +1.48 to +1.53% at
--40 C and by -1.65 to -1.69% at 85 C. The OTA's gm takes back 0.78 to
-1.47% at -40 C, and every other group of parameters moves f0 by less than
-0.1%. The supply is not moved in this record.
+R1 with the vcm follower's output impedance moves f0 by +1.49 to +1.54% at
+-40 C and by -1.65 to -1.71% at 85 C. The OTA's gm now moves the same way,
+by +0.56 to +0.72% at -40 C and -1.23 to -1.27% at 85 C, where on the
+previous core, whose OTA fold sources sat in triode, it took back 0.78 to
+1.47% at -40 C. Every other group of parameters moves f0 by less than
+0.06%. The drift of -2.84 to -2.90% at 85 C stays inside the held-f0 row
+(Section 4). The supply is not moved in this record.
 
 6.6 Noise by source
 -------------------
@@ -614,14 +770,14 @@ comes from a .noise run of its block in place with z and o held
 (model/blocks.py), and the model refers it to lp through its own
 transfer functions. The specification's noise row is judged by .noise on
 the whole filter (Section 4), and the model's root sum of squares lies
-within 0.2 uVrms of that figure at every corner and crossing. The shares
+within 0.4 uVrms of that figure at every corner and crossing. The shares
 from 1 kHz to 2 MHz at each corner's trimmed code
 (doc/records/model_noise.txt, written by ``make model-records``) are given
 in the following table in uVrms.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 11 11 11 11 11 11
+   :widths: 26 9 9 9 9 9 9 9 9
 
    * - source
      - tt
@@ -630,55 +786,80 @@ in the following table in uVrms.
      - ss_lowres
      - ff_cold
      - ff_hot_lowv
+     - ss_hot
+     - ss_hot_lowres
    * - DDCCTA, bias and x loads, at z
-     - 94.9
-     - 84.8
-     - 100.9
-     - 72.0
-     - 90.3
-     - 98.9
+     - 81.9
+     - 74.6
+     - 85.6
+     - 63.6
+     - 77.1
+     - 84.4
+     - 97.6
+     - 83.1
    * - DDCCTA OTA, at o
-     - 70.5
-     - 64.8
-     - 73.3
-     - 55.5
-     - 67.6
-     - 72.4
+     - 79.1
+     - 73.1
+     - 81.7
+     - 62.7
+     - 75.5
+     - 81.4
+     - 92.4
+     - 79.1
    * - R1
-     - 22.7
-     - 20.5
-     - 23.6
-     - 17.2
-     - 21.7
-     - 23.2
+     - 22.4
+     - 20.7
+     - 23.1
+     - 17.6
+     - 21.4
+     - 23.1
+     - 26.0
+     - 22.2
    * - vcm follower through R1
-     - 25.8
-     - 24.0
-     - 26.5
-     - 20.1
-     - 24.7
+     - 25.6
+     - 24.3
+     - 26.0
+     - 20.5
+     - 24.5
      - 26.3
+     - 30.2
+     - 25.3
    * - OTA reference filter
      - 19.7
      - 16.3
      - 23.0
-     - 18.6
+     - 18.7
      - 16.2
      - 23.0
+     - 20.1
+     - 23.1
    * - lp follower
-     - 24.3
-     - 22.8
-     - 24.7
-     - 19.4
-     - 23.0
-     - 25.0
-   * - root sum of squares
-     - 127.1
-     - 114.8
-     - 134.0
-     - 98.4
-     - 120.8
-     - 131.9
+     - 24.6
+     - 23.4
+     - 24.9
+     - 19.6
+     - 23.5
+     - 25.2
+     - 29.3
+     - 24.4
+   * - model, root sum of squares
+     - 122.9
+     - 112.8
+     - 127.9
+     - 97.2
+     - 116.3
+     - 127.0
+     - 144.6
+     - 124.2
+   * - noise bench, schematic .noise
+     - 123.1
+     - 113.2
+     - 128.0
+     - 97.3
+     - 116.7
+     - 127.2
+     - 144.9
+     - 124.3
 
 The figure below shows the density of each source at tt.
 
@@ -694,7 +875,7 @@ The figure below shows the density of each source at tt.
 The logic bench (benches/logic.py) runs a self-checking SystemVerilog
 testbench (benches/blocks/trim_search_model_tb.sv) around
 rtl/trim_search.sv in Icarus Verilog at the tester's clock period. Its flag
-tables come from the model at the trim condition of the six corners and
+tables come from the model at the trim condition of the eight corners and
 crossings, and of two parts with R1 at 1.6 and 0.6 times typical and gm
 following it, whose searches must end at code 0 and code 127. The expected
 code of each case is the highest code whose flag is raised. For each case
@@ -790,8 +971,8 @@ resistors are drawn whole and side by side, because each series piece of a
 split resistor adds about 0.9 kOhm of head resistance that LVS does not
 compare.
 
-One run of ``signoff run signoff/ddccta.toml`` on the drawn core (extracted
-layout with capacitance only) gave the figures in the following table.
+One run of ``signoff run signoff/ddccta.toml`` on the drawn core on
+24 December 2026 (extracted layout with capacitance only) gave the figures in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -813,19 +994,19 @@ layout with capacitance only) gave the figures in the following table.
      -
    * - area (um2)
      -
-     - 45529
+     - 99463
      -
      -
    * - wiring capacitance (fF)
      -
-     - 2359
+     - 3572
      -
      -
    * - X-loop phase margin of the extracted cell alone (deg)
      - 55 min
-     - 72.2
-     - 75.9
-     - 66.9
+     - 69.5
+     - 70.0
+     - 66.4
 
 The plot below is written by doc/layout_plot.py from build/layout/ddccta.gds
 (``make layout-plot``). Labels, markers and implants are hidden.

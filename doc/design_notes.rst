@@ -688,6 +688,15 @@ path at 1.62 V over -40 and 85 C: 57.3 (tt), 58.8 (ss_cold), 55.3
 -40 C, or xno2 at 85 C with low resistors. The f0 spread between 1.62 and
 1.98 V with the code held is 0.077 to 0.357% over all eight (limit 0.6%).
 
+With the fold sources in saturation, the OTA's gm no longer offsets R1's
+temperature drift. The model's drift record (make model-records, 24
+December 2026) puts the gm term at +0.56 to +0.72% at -40 C and -1.23 to
+-1.27% at 85 C, where the landed core's took back 0.78 to 1.47% at -40 C,
+so f0 now drifts -2.84 to -2.90% from 27 to 85 C with the code held. The
+held f0 stays 1.5339 to 1.6649 MHz over every sample of every corner and
+crossing (sign-off runs), inside 1.52 to 1.68 MHz. A gm that tracks 1/R
+over temperature as well as over process is left for a later revision.
+
 The followers' devices under 50 mV, which the bench lists and which the
 follower rows cover (R23), at ss_hot: the bp follower's xmbc (-27.5 mV at
 -40 C, -60.4 mV at 85 C, by design) and xmpc1 (-36.7 mV at 85 C), and the

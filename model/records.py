@@ -17,7 +17,7 @@ from model.biquad import F_TRIM, Biquad, Core, Loads, integrated  # noqa: E402
 
 PARAMETERS = ROOT / "model" / "parameters"
 RECORDS = ROOT / "doc" / "records"
-CORNERS = ("tt", "ss_cold", "ff_hot", "ss_lowres", "ff_cold", "ff_hot_lowv")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_lowres", "ff_cold", "ff_hot_lowv", "ss_hot", "ss_hot_lowres")
 DRIFT_TEMPS = (-40.0, 0.0, 27.0, 60.0, 85.0)
 DRIFT_VDD = 1.8
 GROUPS = {
@@ -130,9 +130,9 @@ def replay():
     lines += ["", "search: code found by the transistor-level search of the model bench, with the corner's",
               "transistor f0 at that code; model: the model's own search; nearest: the model's code closest",
               "to 1.6 MHz.", "", "# f0 at 27 C and 1.8 V against code, model (MHz)",
-              "code" + "".join(f"{corner:>12}" for corner in CORNERS)]
+              "code" + "".join(f"{corner:>14}" for corner in CORNERS)]
     for code in search.CODES:
-        lines.append(f"{code:<4}" + "".join(f"{f0_rows[corner][code] / 1e6:>12.4f}" for corner in CORNERS))
+        lines.append(f"{code:<4}" + "".join(f"{f0_rows[corner][code] / 1e6:>14.4f}" for corner in CORNERS))
     write("model_trim_replay.txt", lines)
 
 
@@ -187,14 +187,14 @@ def noise_shares(record):
 def noise():
     lines = ["# written by make model-records from model/parameters, model on the extracted DDCCTA's parameters",
              "# lp noise by source, 1 kHz to 2 MHz, at each corner's trimmed code (uVrms)", "",
-             f"{'source':<34}" + "".join(f"{corner:>12}" for corner in CORNERS)]
+             f"{'source':<34}" + "".join(f"{corner:>14}" for corner in CORNERS)]
     shares = {corner: noise_shares(load(corner))[0] for corner in CORNERS}
     for name, label in NOISE_NAMES.items():
-        lines.append(f"{label:<34}" + "".join(f"{shares[c][name] * 1e6:>12.1f}" for c in CORNERS))
+        lines.append(f"{label:<34}" + "".join(f"{shares[c][name] * 1e6:>14.1f}" for c in CORNERS))
     totals = {c: math.sqrt(sum(v ** 2 for v in shares[c].values())) for c in CORNERS}
-    lines.append(f"{'model, root sum of squares':<34}" + "".join(f"{totals[c] * 1e6:>12.1f}" for c in CORNERS))
+    lines.append(f"{'model, root sum of squares':<34}" + "".join(f"{totals[c] * 1e6:>14.1f}" for c in CORNERS))
     lines.append(f"{'noise bench, schematic .noise':<34}"
-                 + "".join(f"{load(c)['noise_bench_uvrms']:>12.1f}" for c in CORNERS))
+                 + "".join(f"{load(c)['noise_bench_uvrms']:>14.1f}" for c in CORNERS))
     write("model_noise.txt", lines)
 
 

@@ -36,71 +36,97 @@ that the trim does not move with the process and passive corners.
 ## 2. Results
 
 The figures below come from one run each of `signoff run
-signoff/biquad.toml` and `signoff run signoff/crossing.toml`, with the
-DDCCTA simulated from its Magic extraction and the bias, banks, followers
-and code buffers on the schematic. signoff labels these runs "on the
-schematic", because not every block is drawn; the run folders hold the
-extracted DDCCTA. The corners of the specification are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
-res and cap low). The code is found at 27 C and 1.8 V at each corner and
-then held. The figures are given in the following table.
+signoff/biquad.toml` and `signoff run signoff/crossing.toml` on
+24 December 2026, with the DDCCTA simulated from its Magic extraction and
+the bias, banks, followers and code buffers on the schematic. signoff
+labels these runs "on the schematic", because not every block is drawn;
+the run folders hold the extracted DDCCTA. The corners of the
+specification are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and
+cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The code is
+found at 27 C and 1.8 V at each corner and then held. Rows marked
+"project" are the project's own, beyond the specification. The figures
+are given in the following table.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| trimmed code | | 49 | 12 | 107 | |
-| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5999 | 1.6113 | 1.5903 | met |
-| f0 at the corner, code held (MHz) | 1.52 to 1.68 | 1.5999 | 1.5999 | 1.5731 | met |
-| Q at the corner | 0.85 to 1.15 | 1.014 | 1.007 | 1.016 | met |
-| Q over 8 mismatch samples, range | 0.85 to 1.15 | 0.978 to 1.054 | 0.971 to 1.048 | 0.981 to 1.054 | met |
-| lp noise, 1 kHz to 2 MHz (uVrms) | 150 | 127.2 | 115.0 | 134.0 | met |
-| lp noise, stretch goal (uVrms) | 80 | 127.2 | | | missed, stretch |
-| lp THD, 150 mV at 500 kHz (%) | 1.0 | 0.378 | 0.575 | 0.263 | met |
-| worst follower phase margin (deg) | 55 | 67.1 | 65.8 | 64.2 | met |
-| X-loop phase margin (deg) | 55 | 68.9 | 70.8 | 65.5 | met |
-| bias settling after a 1 us or 100 us ramp (us) | 20 | 1.02 | 1.20 | 0.79 | met |
-| idle power (mW) | 1.2 | 1.172 | | | met |
+| trimmed code | | 44 | 7 | 102 | |
+| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5944 | 1.6124 | 1.5846 | met |
+| f0 at the corner, code held (MHz) | 1.52 to 1.68 | 1.5944 | 1.6492 | 1.5405 | met |
+| f0 over 8 mismatch samples, code held (MHz); project aim +/-4% | 1.52 to 1.68 | 1.5933 to 1.6070 | 1.6346 to 1.6649 | 1.5378 to 1.5470 | met; aim missed at ss_cold (+4.06%) |
+| Q at the corner | 0.85 to 1.15 | 0.990 | 1.008 | 0.983 | met |
+| Q over 8 mismatch samples, range | 0.85 to 1.15 | 0.982 to 1.012 | 0.990 to 1.034 | 0.974 to 1.003 | met |
+| f0 spread, 1.62 to 1.98 V, code held (%), project | 0.6 | 0.188 | 0.094 | 0.240 | met |
+| lp noise, 1 kHz to 2 MHz (uVrms) | 150 | 123.1 | 113.2 | 128.0 | met |
+| lp noise, project aim (uVrms) | 135 | 123.1 | 113.2 | 128.0 | met |
+| lp noise, stretch goal (uVrms) | 80 | 123.1 | | | missed, stretch |
+| lp THD, 150 mV at 500 kHz (%) | 1.0 | 0.414 | 0.586 | 0.282 | met |
+| vdd to lp rejection at 100 kHz (dB), project | 40 | 58.1 | 57.1 | 57.7 | met |
+| vdd to lp rejection at 1.6 MHz (dB), project | 30 | 35.3 | 33.6 | 36.7 | met |
+| lp offset, vin at 0.9 V, 8 mismatch samples (mV), project | +/-10 | -5.5 to 13.4 | -6.3 to 12.6 | -4.6 to 14.2 | missed, pending |
+| smallest Vds - Vdsat on the gm path at 1.62 V, -40 and 85 C (mV), project | 50 | 57.3 | 58.8 | 55.3 | met |
+| worst follower phase margin (deg) | 55 | 70.3 | 69.6 | 66.8 | met |
+| X-loop phase margin (deg) | 55 | 67.4 | 65.3 | 66.5 | met |
+| bias settling after a 1 us or 100 us ramp (us) | 20 | 0.95 | 1.23 | 0.76 | met |
+| idle power (mW) | 1.2 | 1.138 | | | met |
 
 The crossings of process against passives and supply are ss_lowres (ss,
 1.62 V, -40 C, res and cap low), ff_cold (ff, 1.98 V, -40 C, res and cap
-high) and ff_hot_lowv (ff, 1.62 V, 85 C, res and cap low). Their figures
-from the same kind of run are given in the following table.
+high), ff_hot_lowv (ff, 1.62 V, 85 C, res and cap low), ss_hot (ss,
+1.62 V, 85 C, res and cap high) and ss_hot_lowres (ss, 1.62 V, 85 C, res
+and cap low). Their figures from the same kind of run are given in the
+following table.
 
-| row | limit | ss_lowres | ff_cold | ff_hot_lowv | status |
-|---|---|---|---|---|---|
-| trimmed code | | 118 | 6 | 107 | |
-| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5942 | 1.6066 | 1.5903 | met |
-| f0 at the crossing, code held (MHz) | 1.52 to 1.68 | 1.5734 | 1.6308 | 1.5385 | met |
-| Q at the crossing | 0.85 to 1.15 | 0.941 | 1.043 | 0.997 | met |
-| lp noise (uVrms) | 150 | 98.5 | 121.0 | 132.0 | met |
-| worst follower phase margin (deg) | 55 | 57.5 | 72.1 | 64.1 | met |
-| X-loop phase margin (deg) | 55 | 61.8 | 73.1 | 65.2 | met |
+| row | limit | ss_lowres | ff_cold | ff_hot_lowv | ss_hot | ss_hot_lowres | status |
+|---|---|---|---|---|---|---|---|
+| trimmed code | | 115 | 0 | 102 | 7 | 115 | |
+| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5904 | 1.6078 | 1.5846 | 1.6124 | 1.5904 | met |
+| f0 at the crossing, code held (MHz) | 1.52 to 1.68 | 1.6210 | 1.6463 | 1.5368 | 1.5637 | 1.5417 | met |
+| f0 over 8 mismatch samples (MHz); project aim +/-4% | 1.52 to 1.68 | 1.6120 to 1.6260 | 1.6115 to 1.6537 | 1.5339 to 1.5433 | 1.5546 to 1.5710 | 1.5375 to 1.5438 | met; aim missed at ff_hot_lowv (-4.13%) |
+| Q at the crossing | 0.85 to 1.15 | 0.963 | 1.017 | 0.984 | 1.006 | 0.969 | met |
+| f0 spread, 1.62 to 1.98 V (%), project | 0.6 | 0.357 | 0.141 | 0.240 | 0.077 | 0.276 | met |
+| lp noise (uVrms) | 150 | 97.3 | 116.7 | 127.2 | 144.9 | 124.3 | met |
+| lp noise, project aim (uVrms) | 135 | 97.3 | 116.7 | 127.2 | 144.9 | 124.3 | missed at ss_hot, pending |
+| vdd to lp rejection at 100 kHz (dB), project | 40 | 57.7 | 58.2 | 58.3 | 57.8 | 60.8 | met |
+| vdd to lp rejection at 1.6 MHz (dB), project | 30 | 36.4 | 33.8 | 36.3 | 34.0 | 37.2 | met |
+| lp offset, 8 mismatch samples (mV), project | +/-10 | -5.9 to 12.6 | -5.9 to 13.0 | -5.2 to 13.9 | -5.6 to 14.1 | -5.0 to 14.1 | missed, pending |
+| smallest Vds - Vdsat on the gm path (mV), project | 50 | 53.8 | 58.8 | 55.3 | 58.8 | 53.8 | met |
+| worst follower phase margin (deg) | 55 | 60.3 | 74.1 | 67.2 | 72.7 | 64.8 | met |
+| X-loop phase margin (deg) | 55 | 58.6 | 71.3 | 63.5 | 69.7 | 63.0 | met |
+
+The two rows that miss stand in signoff/pending with their best figures,
+after three recorded attempts each (tekra-biquad design notes, Sections
+8.5 and 8.6). With those rows listed, both configurations end SIGNOFF OPEN,
+which is not a sign-off; the configuration of the drawn core,
+signoff/ddccta.toml, ends SIGNOFF PASS.
+The trimmed codes span 0 (ff_cold) to 115 (ss_lowres, ss_hot_lowres), so
+five codes from each end of the bank are not kept at ff_cold (R21 of the
+tekra-biquad design review record, answered with the bank array).
 
 THD at ss_cold over 8 fixed-seed mismatch samples (`make thd-mismatch`,
-extracted DDCCTA) is 0.50 to 0.64%. One trim run at tt on the extracted
-DDCCTA (`time make`) took 43.7 s of wall time on this machine.
+extracted DDCCTA) was 0.50 to 0.64% on the landed core of the previous
+revision; it has not been re-run on this core.
 
 The Python model in model/ takes its parameters from a port run of the
 core in place at the same corner (model/blocks.py) and its capacitors from
 the netlists. The model bench (`signoff sim signoff/biquad.toml model`)
 compares its f0 with the whole circuit's .ac at the code that the corner's
-search finds. Its errors are given in the following table, from the runs
-of `make model-parameters` (extracted DDCCTA).
+search finds. Its errors in the biquad run above are given in the
+following table.
 
 | corner | code | model f0 (MHz) | transistor f0 (MHz) | error (%) | limit (%) |
 |---|---|---|---|---|---|
-| tt | 49 | 1.5954 | 1.5986 | 0.20 | 2 |
-| ss_cold | 12 | 1.5944 | 1.5979 | 0.22 | 2 |
-| ff_hot | 107 | 1.5698 | 1.5723 | 0.16 | 2 |
-| ss_lowres | 118 | 1.5693 | 1.5724 | 0.20 | |
-| ff_cold | 6 | 1.6240 | 1.6288 | 0.30 | |
-| ff_hot_lowv | 107 | 1.5352 | 1.5376 | 0.16 | |
+| tt | 44 | 1.59162 | 1.58903 | 0.16 | 2 |
+| ss_cold | 7 | 1.64332 | 1.64076 | 0.16 | 2 |
+| ff_hot | 102 | 1.53926 | 1.53719 | 0.13 | 2 |
 
-The model's own search finds the transistors' code at all six, and its lp
-noise by source sums to within 0.2 uVrms of the noise bench
-(doc/records/model_noise.txt). The logic bench
-(`signoff sim signoff/biquad.toml logic`) runs rtl/trim_search.sv in Icarus
-on the model's flag tables of the six corners and of two parts beyond the
-code range, and gave 0 failures and 0 unknown outputs.
+The model's own search found the transistors' code at all three. `make
+model-parameters` and `make model-records` were re-run on this core at
+all eight corners and crossings on 24 December 2026 (model/parameters,
+doc/records/model_*.txt): the model's own search ends on the model
+bench's code at every one, f0 errors are 0.00 to 0.39%, and the model's
+lp noise lies within 0.4 uVrms of the noise bench. The logic bench (`make
+logic`) then gave 0 failures and 0 unknown outputs on the flag tables of
+the eight and of the two parts beyond the code range.
 
 The planted faults are patches in tests/faults that signoff applies to a
 copy of the project, each named in a [[fault]] entry with the row that
@@ -109,14 +135,15 @@ must catch it. They are given in the following table.
 | fault | configuration | caught by |
 |---|---|---|
 | start-up kick of the bias removed | biquad | startup |
-| OTA degeneration resistors at half length (layout rebuilt); Q at tt 1.261 on the transistors and 1.261 in the model | biquad | q |
+| OTA degeneration resistors at half length (layout rebuilt); Q 1.283 at tt, 1.314 at ss_cold, 1.281 at ff_hot on the transistors | biquad | q |
 | trunk via of the DDCCTA layout missing | ddccta | lvs |
 | trim_search keeps a trial bit on a flag of 0 | biquad | function_typical, logic_bench |
 | reset leaves done unknown | biquad | logic_reset |
 
-All five were caught in a clean-clone run of .ci/run (8 min 8 s). The Q figures of
-the OTA fault come from one `signoff sim signoff/biquad.toml trim model
---corner tt` on a patched copy, extracted DDCCTA.
+All five were caught in the biquad and ddccta runs of 24 December 2026.
+The Q figures of the OTA fault are those of the fault's own run inside
+`signoff run signoff/biquad.toml` (extracted DDCCTA); the model's Q of the
+patched copy was not re-measured on this core.
 
 ## 3. DDCCTA layout
 
@@ -144,17 +171,22 @@ head resistance in the kit's model (about 0.9 kOhm), which LVS does not
 compare, so the degeneration resistors are drawn whole and side by side and
 are not interleaved.
 
-The sign-off of the drawn core (`signoff run signoff/ddccta.toml`, extracted
-layout with capacitance only) gave the figures in the following table. Its
+The sign-off of the drawn core (`signoff run signoff/ddccta.toml` on
+24 December 2026, extracted layout with capacitance only) gave the figures in the following table. Its
 X-loop row runs benches/blocks/ddccta_xloop.sp on the cell.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | DRC violations, KLayout deck and Magic full rules | 0 | 0 | | |
 | LVS against ip/ddccta.sp | match | match | | |
-| area (um2) | | 45529 | | |
-| wiring capacitance (fF) | | 2359 | | |
-| X-loop phase margin, extracted (deg) | 55 | 72.2 | 75.9 | 66.9 |
+| area (um2) | | 99463 | | |
+| wiring capacitance (fF) | | 3572 | | |
+| X-loop phase margin, extracted (deg) | 55 | 69.5 | 70.0 | 66.4 |
+
+The area grew from 45529 to 99463 um2 with the margins work: the rows are
+right-aligned, and the DDCC fold-source row (two devices of 24 fingers,
+with their dummies) now sets the width of the cell, so most of it is empty.
+Compacting the rows belongs to the drawing of the macro.
 
 A plot of the layout, doc/ddccta_layout.png, is written by
 doc/layout_plot.py (`make layout-plot`).
@@ -208,9 +240,19 @@ Makefile):
     make test
 
 signoff/biquad.toml holds the locked specification at its three corners.
-signoff/crossing.toml holds the crossings of process against passives and
-supply (ss_lowres, ff_cold and ff_hot_lowv) with the rows that missed there
-on the first circuit and the stability rows. Both include the cells and benches of signoff/benches.toml.
+signoff/crossing.toml holds the crossings of process against passives,
+supply and temperature (ss_lowres, ff_cold, ff_hot_lowv, ss_hot and
+ss_hot_lowres) with the trim, noise and stability rows. Both include the
+cells and benches of signoff/benches.toml and the project's rows of an ADC
+front end in signoff/front_end.toml (supply spread, rejection, gm-path
+margin, noise aim); the mismatch rows (f0 and offset over 8 samples) are
+written in each. signoff/ddccta.toml signs off the drawn DDCCTA.
+
+On this machine (8 cores) the biquad configuration took 22 min 30 s and
+the crossing configuration 24 min 20 s in the runs of 24 December 2026,
+most of it in the trim transients of the 64 mismatch samples, so `make
+test` takes about 50 minutes, over the 30 minutes that CI aims at, and
+longer on fewer cores.
 
 The noise, THD and stability decks find the corner's code themselves before
 their analysis. Each runs the tester's successive-approximation search as
@@ -231,8 +273,8 @@ One bench at one corner, while working:
     tools/topsim stability ff_hot_lowv
 
 Longer runs are make targets whose output is recorded under doc/records:
-`make crossing` runs every block and whole-filter bench at ss_lowres,
-ff_cold and ff_hot_lowv, and `make thd-mismatch` runs THD over 8
+`make crossing` runs every block and whole-filter bench at the five
+crossings on the schematic, and `make thd-mismatch` runs THD over 8
 fixed-seed mismatch samples at ss_cold. `make model-parameters` runs the
 model and noise benches at every corner and crossing, adds the model's
 temperature and noise runs in the same folders, and writes
