@@ -40,13 +40,10 @@ PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
 
 BITS = 7
 
-DECK = """\
-trim search of the biquad
+CIRCUIT = """\
 .include {header}
 .include {netlist}
 .include {root}/ip/biquad.sp
-.include {root}/benches/tester.sp
-.include {root}/benches/tester_target.sp
 
 * supplies
 vdd  vdd  0 dc {vdd}
@@ -71,6 +68,16 @@ rsense_vin vin sense_vin 500
 csense_vin sense_vin 0 5p
 rsense_bp bp sense_bp 500
 csense_bp sense_bp 0 5p
+"""
+
+# The transient holds no .ac run: an .ac after a d_cosim transient in the
+# same ngspice process was seen to hang in 2 of 24 runs.
+SEARCH_DECK = """\
+trim search of the biquad
+{circuit}
+.include {root}/benches/tester.sp
+.include {root}/benches/tester_target.sp
+
 xtester sense_vin sense_bp gate clear flag_analog tester_phase freq={freq} phase={{phase_target_rad}} vcm={vcm} vhigh={vdd}
 vgate gate 0 pulse(0 1 {gate_start}u 1n 1n {gate_width}u {period}u)
 vclear clear 0 pulse(0 1 {clear_start}u 1n 1n 0.2u {period}u)
@@ -94,8 +101,7 @@ alogic [clk rst_n start flag load {code_in_digital}] [{code_digital} busy done] 
 aout [{code_digital} busy done] [{code_analog} busy_analog done_analog] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
-* code pins: the logic during the search, then held by the tester
-vselect select 0 dc 1
+* code pins driven by the logic
 {code_drive}
 
 .control
@@ -110,18 +116,48 @@ meas tran vin_q find v(xtester.vin_q) at={read_correlation}u
 meas tran bp_i find v(xtester.bp_i) at={read_correlation}u
 meas tran bp_q find v(xtester.bp_q) at={read_correlation}u
 let code = {code_sum}
-{levels}
 echo "trim code $&code"
 echo "trim done $&done_end"
 echo "trim correlation $&vin_i $&vin_q $&bp_i $&bp_q"
+echo "trim search finished"
+.endc
+.end
+"""
 
-alter vselect dc=0
-{hold_found}
+# benches/code_search.sp runs first, at 27 C and 1.8 V, and leaves its code
+# in vbit0 to vbit6 with the corner's supply and temperature restored.
+AC_DECK = """\
+f0 and Q of the biquad at the trimmed code
+{circuit}
+.include {root}/benches/code_search.sp
+
+* code pins held by the tester, at vccd
+{code_drive}
+
+.control
+option temp={trim_temp}
+alter vdd dc={vdd}
+alter vccd dc={vdd}
+{held_code}
 ac dec 400 200k 13Meg
 let h = mag(v(bp)/v(vin))
 let p = ph(v(bp)/v(vin))
 wrdata ac_trim.data h p
 
+option temp={corner_temp}
+{supply_ends}
+alter vdd dc={corner_vdd}
+alter vccd dc={corner_vdd}
+ac dec 400 200k 13Meg
+let h = mag(v(bp)/v(vin))
+wrdata ac_corner.data h
+echo "trim finished"
+.endc
+.end
+"""
+
+# code 0 and code 127 at the trim conditions, then the tester's code
+BANK_ENDS = """\
 {hold_zero}
 ac dec 400 200k 13Meg
 let h = mag(v(bp)/v(vin))
@@ -130,19 +166,7 @@ wrdata ac_code0.data h
 ac dec 400 200k 13Meg
 let h = mag(v(bp)/v(vin))
 wrdata ac_code127.data h
-
-option temp={corner_temp}
-{supply_ends}
-alter vdd dc={corner_vdd}
-alter vccd dc={corner_vdd}
-{hold_found_corner}
-ac dec 400 200k 13Meg
-let h = mag(v(bp)/v(vin))
-wrdata ac_corner.data h
-echo "trim finished"
-.endc
-.end
-"""
+{hold_code}"""
 
 
 def fail(message):
@@ -170,39 +194,27 @@ def read_target(path=TARGET_FILE):
     return values
 
 
-def hold_lines(levels, vdd):
-    return "\n".join(f"alter vhold{k} dc={vdd if on else 0}" for k, on in enumerate(levels))
+def hold_lines(code):
+    return "\n".join(f"alter vbit{k} dc={(code >> k) & 1}" for k in range(BITS))
 
 
-def write_deck(run, env):
-    vdd = TRIM_VDD
-    corner_vdd = float(env["SIGNOFF_VDD"])
-    code_drive = []
-    for k in range(BITS):
-        code_drive += [f"vhold{k} hold{k} 0 dc 0",
-                       f"bcode{k} drive{k} 0 v = v(select)*v(logic{k}) + (1-v(select))*v(hold{k})",
-                       f"rcode{k} drive{k} code{k} 50"]
-    found = [f"(c{k} gt {vdd / 2})" for k in range(BITS)]
-    # control variables outlive the tran plot, vectors do not
-    rails = {"": vdd, "_corner": corner_vdd}
-    rails.update({f"_v{supply * 100:.0f}_": supply for supply in SUPPLY_ENDS})
-    levels = "\n".join(f"let level = {rail}*(c{k} gt {vdd / 2})\nset hold{suffix}{k} = $&level"
-                        for suffix, rail in rails.items() for k in range(BITS))
-    hold_found = "\n".join(f"alter vhold{k} dc=$hold{k}" for k in range(BITS))
-    hold_corner = "\n".join(f"alter vhold{k} dc=$hold_corner{k}" for k in range(BITS))
+def supply_name(supply):
+    return f"ac_supply_{supply * 100:.0f}"
 
-    # the found code at each supply end, at the corner's temperature
-    supply_ends = []
-    for supply in SUPPLY_ENDS:
-        supply_ends += [f"alter vdd dc={supply}", f"alter vccd dc={supply}"]
-        supply_ends += [f"alter vhold{k} dc=$hold_v{supply * 100:.0f}_{k}" for k in range(BITS)]
-        supply_ends += ["ac dec 400 200k 13Meg", "let h = mag(v(bp)/v(vin))",
-                        f"wrdata {supply_name(supply)}.data h"]
-    msb_first = range(BITS - 1, -1, -1)
-    text = DECK.format(
+
+def circuit(env, vdd):
+    return CIRCUIT.format(
         header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
-        vdd=vdd, vcm=VCM, drive=DRIVE_PEAK, freq=FREQ, half=vdd / 2,
-        code_pins=" ".join(f"code{k}" for k in range(BITS)),
+        vdd=vdd, vcm=VCM, drive=DRIVE_PEAK, freq=FREQ,
+        code_pins=" ".join(f"code{k}" for k in range(BITS)))
+
+
+def write_search_deck(run, env):
+    vdd = TRIM_VDD
+    found = [f"(c{k} gt {vdd / 2})" for k in range(BITS)]
+    msb_first = range(BITS - 1, -1, -1)
+    text = SEARCH_DECK.format(
+        circuit=circuit(env, vdd), root=ROOT, vdd=vdd, vcm=VCM, freq=FREQ, half=vdd / 2,
         gate_start=FIRST_EDGE + SETTLE, gate_width=WINDOW - 1e-3, period=CLOCK_PERIOD,
         clear_start=FIRST_EDGE + 0.05, first_edge=FIRST_EDGE, half_period=CLOCK_PERIOD / 2,
         code_in_analog=" ".join(["code_in_analog"] * BITS),
@@ -210,20 +222,37 @@ def write_deck(run, env):
         code_digital=" ".join(f"code_bit{k}" for k in msb_first),
         code_analog=" ".join(f"logic{k}" for k in msb_first),
         vvp="trim_search.vvp",
-        code_drive="\n".join(code_drive),
+        code_drive="\n".join(f"rcode{k} logic{k} code{k} 50" for k in range(BITS)),
         save_code=" ".join(f"v(logic{k})" for k in range(BITS)),
         stop=STOP, read_code=READ_CODE, read_correlation=READ_CORRELATION,
         find_code="\n".join(f"meas tran c{k} find v(logic{k}) at={READ_CODE}u" for k in range(BITS)),
         code_sum=" + ".join(f"{2 ** k}*{term}" for k, term in enumerate(found)),
-        levels=levels, hold_found=hold_found, hold_found_corner=hold_corner,
-        supply_ends="\n".join(supply_ends),
-        hold_zero=hold_lines([0] * BITS, vdd), hold_full=hold_lines([1] * BITS, vdd),
+        trim_temp=TRIM_TEMP)
+    (run / "search.sp").write_text(text)
+
+
+def write_ac_deck(run, env, tester_code):
+    """The tester's code held where there is one, else the single-point search's."""
+    code_drive = []
+    for k in range(BITS):
+        code_drive += [f"vbit{k} bit{k} 0 dc 0",
+                       f"bdrive{k} drive{k} 0 v = v(vccd)*v(bit{k})",
+                       f"rcode{k} drive{k} code{k} 50"]
+    held_code = ""
+    if tester_code is not None:
+        held_code = BANK_ENDS.format(hold_zero=hold_lines(0), hold_full=hold_lines(2 ** BITS - 1),
+                                     hold_code=hold_lines(tester_code))
+    supply_ends = []
+    for supply in SUPPLY_ENDS:
+        supply_ends += [f"alter vdd dc={supply}", f"alter vccd dc={supply}",
+                        "ac dec 400 200k 13Meg", "let h = mag(v(bp)/v(vin))",
+                        f"wrdata {supply_name(supply)}.data h"]
+    corner_vdd = float(env["SIGNOFF_VDD"])
+    text = AC_DECK.format(
+        circuit=circuit(env, corner_vdd), root=ROOT, vdd=TRIM_VDD, code_drive="\n".join(code_drive),
+        held_code=held_code, supply_ends="\n".join(supply_ends),
         trim_temp=TRIM_TEMP, corner_vdd=corner_vdd, corner_temp=env["SIGNOFF_TEMP"])
     (run / "trim.sp").write_text(text)
-
-
-def supply_name(supply):
-    return f"ac_supply_{supply * 100:.0f}"
 
 
 def compile_logic(run):
@@ -254,11 +283,34 @@ def echoed(log, name, count):
         fail(f"garbled '{name}' line in the ngspice log")
 
 
+def searched_code(log):
+    """Code left by benches/code_search.sp, a whole number of 0 to 127."""
+    match = re.search(r"^trimmed code: (\d+), held at", log, re.M)
+    if not match or int(match.group(1)) >= 2 ** BITS:
+        fail("no readable 'trimmed code' line in the ngspice log")
+    return int(match.group(1))
+
+
+def simulate(run, deck, finished):
+    # benches/code_search.sp includes the target through $ROOT
+    result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=run, capture_output=True, text=True,
+                            env=os.environ | {"ROOT": str(ROOT)})
+    log = result.stdout + result.stderr
+    (run / f"{deck}.log").write_text(log)
+    if result.returncode != 0 or finished not in log:
+        fail(f"ngspice did not finish; see {deck}.log")
+    if re.search(r"^\s*Error", log, re.M | re.I):
+        fail(f"ngspice reported an error; see {deck}.log")
+    return log
+
+
 def main():
     env = os.environ
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if not env.get(name):
             fail(f"{name} is not set")
+    if "SIGNOFF_SEED" not in env:
+        fail("SIGNOFF_SEED is not set")
     run = pathlib.Path(env["SIGNOFF_DIR"]).resolve()
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
@@ -268,36 +320,45 @@ def main():
     except measure.MeasureError as error:
         fail(str(error))
 
-    compile_logic(run)
-    write_deck(run, env)
-    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run / "trim.log").write_text(log)
-    if result.returncode != 0 or "trim finished" not in log:
-        fail("ngspice did not finish; see trim.log")
-    if re.search(r"^\s*Error", log, re.M | re.I):
-        fail("ngspice reported an error; see trim.log")
+    # tester transient on the nominal part only
+    # A mismatch sample takes its code from the single-point search, which
+    # lands within one code of the tester's (row search_match).
+    tester_code = None
+    if not env["SIGNOFF_SEED"]:
+        compile_logic(run)
+        write_search_deck(run, env)
+        log = simulate(run, "search", "trim search finished")
+        tester_code = int(round(echoed(log, "code", 1)[0]))
+        if echoed(log, "done", 1)[0] < TRIM_VDD / 2:
+            fail(f"done is low at the end of the search (code {tester_code})")
+        check_correlation(*echoed(log, "correlation", 4))
 
-    code = int(round(echoed(log, "code", 1)[0]))
-    if echoed(log, "done", 1)[0] < TRIM_VDD / 2:
-        fail(f"done is low at the end of the search (code {code})")
-    check_correlation(*echoed(log, "correlation", 4))
+    write_ac_deck(run, env, tester_code)
+    search_code = searched_code(simulate(run, "trim", "trim finished"))
+    code = search_code if tester_code is None else tester_code
 
     figures = {}
     freq, (magnitude, phase) = measure.read_wrdata(run / "ac_trim.data", 2)
     figures["ac_trim"] = measure.bandpass_f0_q(freq, magnitude)
     peak_phase = float(np.interp(np.log(figures["ac_trim"][0]), np.log(freq), phase))
-    for name in ["ac_code0", "ac_code127", "ac_corner"] + [supply_name(s) for s in SUPPLY_ENDS]:
+    names = ["ac_corner"] + [supply_name(s) for s in SUPPLY_ENDS]
+    if tester_code is not None:
+        names += ["ac_code0", "ac_code127"]
+    for name in names:
         freq, (magnitude,) = measure.read_wrdata(run / f"{name}.data", 1)
         figures[name] = measure.bandpass_f0_q(freq, magnitude)
-    if figures["ac_code0"][0] <= figures["ac_code127"][0]:
-        fail("f0 at code 0 is not above f0 at code 127: the code runs backwards")
 
-    print(f"trim code: {code}")
+    if tester_code is None:
+        print(f"trim code: {code}, from the single-point search")
+    else:
+        if figures["ac_code0"][0] <= figures["ac_code127"][0]:
+            fail("f0 at code 0 is not above f0 at code 127: the code runs backwards")
+        print(f"trim code: {code}, single-point search {search_code}")
+        print(f"f0 at code 0 and code 127: {figures['ac_code0'][0] / 1e6:.4f} and "
+              f"{figures['ac_code127'][0] / 1e6:.4f} MHz")
+        print(f"search_gap_codes = {abs(search_code - tester_code)}")
     print(f"bp phase at the trimmed peak: {peak_phase * 1e3:.1f} mrad, against "
           f"{-(target['follower_lag_rad'] + target['core_lag_rad']) * 1e3:.1f} mrad in the tester target")
-    print(f"f0 at code 0 and code 127: {figures['ac_code0'][0] / 1e6:.4f} and "
-          f"{figures['ac_code127'][0] / 1e6:.4f} MHz")
     print(f"f0_trim_mhz = {figures['ac_trim'][0] / 1e6:.5f}")
     print(f"f0_mhz = {figures['ac_corner'][0] / 1e6:.5f}")
     print(f"q = {figures['ac_corner'][1]:.4f}")

@@ -156,7 +156,11 @@ off; both configurations end SIGNOFF OPEN, with the rows that miss (lp
 offset, and the noise aim at ss_hot) in signoff/pending. The limits are the
 specification's, except for rows marked "project", which are the
 project's own figures as an ADC front end. At each corner the code is found
-at 27 C and 1.8 V and then held at the corner's supply and temperature.
+at 27 C and 1.8 V and then held at the corner's supply and temperature. The
+nominal part runs the tester's transient search with trim_search in
+Icarus, and a mismatch sample the same search as single-point .ac runs
+(benches/code_search.sp). The row search_match holds the two searches
+within one code of each other on the nominal part.
 
 4.1 Corners
 -----------
@@ -181,6 +185,12 @@ low). Their figures are given in the following table.
      - 7
      - 102
      -
+   * - codes between the transient and .ac searches, project
+     - 1 max
+     - 0
+     - 0
+     - 0
+     - met
    * - f0 at the trim condition (MHz)
      - 1.576 to 1.624
      - 1.5944
@@ -195,9 +205,9 @@ low). Their figures are given in the following table.
      - met
    * - f0 over 8 fixed-seed mismatch samples, code held (MHz)
      - 1.52 to 1.68
-     - 1.5933 to 1.6070
-     - 1.6346 to 1.6649
-     - 1.5378 to 1.5470
+     - 1.5893 to 1.6054
+     - 1.6346 to 1.6650
+     - 1.5377 to 1.5470
      - met
    * - Q at the corner
      - 0.85 to 1.15
@@ -295,7 +305,7 @@ Noise is integrated by ``.noise`` over the lp output. The stretch goal of
 the hand budgets are recorded in tekra-biquad design notes, Sections 2.10
 and 8.5. Power and the stretch goal are specified at tt only. The
 project's aim for f0 under mismatch is within +/-4% of 1.6 MHz at every
-sample; it is missed at ss_cold by one sample at 1.6649 MHz (+4.06%).
+sample; it is missed at ss_cold by one sample at 1.6650 MHz (+4.06%).
 Rejection is read at lp with 1 V of AC on vdd, vin and vcm held. The
 offset is lp minus vin with vin at 0.9 V DC; its sigma and the devices
 that set it are in tekra-biquad design notes, Section 8.6.
@@ -334,6 +344,14 @@ Their figures are given in the following table.
      - 7
      - 115
      -
+   * - codes between the transient and .ac searches, project
+     - 1 max
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - met
    * - f0 at the trim condition (MHz)
      - 1.576 to 1.624
      - 1.5904
@@ -352,11 +370,11 @@ Their figures are given in the following table.
      - met
    * - f0 over 8 fixed-seed mismatch samples (MHz)
      - 1.52 to 1.68
-     - 1.6120 to 1.6260
+     - 1.6120 to 1.6245
      - 1.6115 to 1.6537
      - 1.5339 to 1.5433
      - 1.5546 to 1.5710
-     - 1.5375 to 1.5438
+     - 1.5335 to 1.5438
      - met
    * - Q at the crossing
      - 0.85 to 1.15
@@ -440,7 +458,8 @@ Their figures are given in the following table.
      - met
 
 The project's aim for f0 under mismatch, +/-4%, is missed at ff_hot_lowv
-by one sample at 1.5339 MHz (-4.13%). THD, start-up and power are not rows
+by one sample at 1.5339 MHz (-4.13%) and at ss_hot_lowres by one sample at
+1.5335 MHz (-4.16%). THD, start-up and power are not rows
 of the crossing configuration. The block and whole-filter benches were run
 once at the crossings on the schematic by ``make crossing``, and their
 output is recorded in doc/records/crossing.txt.

@@ -693,7 +693,7 @@ temperature drift. The model's drift record (make model-records, 24
 December 2026) puts the gm term at +0.56 to +0.72% at -40 C and -1.23 to
 -1.27% at 85 C, where the landed core's took back 0.78 to 1.47% at -40 C,
 so f0 now drifts -2.84 to -2.90% from 27 to 85 C with the code held. The
-held f0 stays 1.5339 to 1.6649 MHz over every sample of every corner and
+held f0 stays 1.5335 to 1.6650 MHz over every sample of every corner and
 crossing (sign-off runs), inside 1.52 to 1.68 MHz. A gm that tracks 1/R
 over temperature as well as over process is left for a later revision.
 
@@ -880,3 +880,28 @@ biquad and crossing configurations ran at once on the same cores. The
 bench's time-out is a count of minutes per bench in signoff/benches.toml;
 the runs are now made one configuration at a time, as ``make test`` does,
 and no trim timed out in the sign-off runs of 24 December 2026.
+
+8.10 Trim runs hung after the tester transient
+----------------------------------------------
+
+With one configuration running alone, two of the 24 trim runs of the
+biquad configuration (tt sample 2, ss_cold sample 6) still hit the
+bench's time-out. Each had finished its d_cosim transient and one to
+four of the .ac runs that followed it in the same ngspice process, and
+then wrote nothing more for five minutes. The hangs came at different
+.ac runs, and none came inside a transient. The trim bench now runs two
+decks: the tester's transient alone (search.sp), and a deck with no
+digital co-simulation that holds the code for every .ac run (trim.sp).
+
+The transient is also the largest part of a trim run (about 30 of 45 s at
+tt), so a mismatch sample now takes its code from the single-point .ac
+search of benches/code_search.sp, as the noise, THD, stability, supply
+rejection and offset decks do, and skips the code 0 and code 127 sweeps,
+which only check the direction of the bank. The nominal run of each corner
+keeps the tester's transient and runs both searches, and the row
+search_match holds them within one code of each other. The two searches
+gave the same code at tt, ss_cold and ff_hot in the biquad run of 24
+December 2026 (signoff run, extracted core). Over the 22 samples whose
+transient finished in that run, 18 gave the same code and 4 a code one
+higher from the .ac search (trim runs against the offset deck's search).
+A sample's trim run takes about 20 s in place of 45 to 60 s.

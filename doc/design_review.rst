@@ -358,8 +358,8 @@ the schematic) unless a row says otherwise.
      - Hand headroom budget of the fold branch (design notes 8.1); the
        fold cascodes biased from a replica of their own density, fold
        sources at w=80 l=2 over 1p41 resistors, bias replica drops cut
-       (8.2). Held f0 over 8 samples at ss_hot_lowres 1.5375 to
-       1.5438 MHz, and 1.5339 to 1.6649 MHz over every corner and
+       (8.2). Held f0 over 8 samples at ss_hot_lowres 1.5335 to
+       1.5438 MHz, and 1.5335 to 1.6650 MHz over every corner and
        crossing.
      - operating-margin bench; rows f0_supply and f0_mismatch
    * - R25

@@ -26,6 +26,46 @@ def test_echoed_missing_or_garbled_fails(log):
         trim.echoed(log, "code", 1)
 
 
+def test_searched_code_known_answer():
+    log = "op\ntrimmed code: 102, held at 1.98 V and 85 C\ntrim finished\n"
+    assert trim.searched_code(log) == 102
+
+
+@pytest.mark.parametrize("log", ["trim finished\n",
+                                 "trimmed code: , held at 1.8 V and 27 C\n",
+                                 "trimmed code: 4x, held at 1.8 V and 27 C\n",
+                                 "trimmed code: 128, held at 1.8 V and 27 C\n"])
+def test_searched_code_missing_garbled_or_out_of_range_fails(log):
+    with pytest.raises(SystemExit):
+        trim.searched_code(log)
+
+
+def test_hold_lines_put_the_lsb_on_vbit0():
+    lines = trim.hold_lines(0b1000101).splitlines()
+    assert lines == ["alter vbit0 dc=1", "alter vbit1 dc=0", "alter vbit2 dc=1", "alter vbit3 dc=0",
+                     "alter vbit4 dc=0", "alter vbit5 dc=0", "alter vbit6 dc=1"]
+
+
+def ac_deck(tmp_path, tester_code):
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+           "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "85"}
+    trim.write_ac_deck(tmp_path, env, tester_code)
+    return (tmp_path / "trim.sp").read_text()
+
+
+def test_ac_deck_holds_the_tester_code_after_the_bank_ends(tmp_path):
+    text = ac_deck(tmp_path, 3)
+    ends = text.index("wrdata ac_code127.data h")
+    assert text.index("alter vbit1 dc=1", ends) < text.index("wrdata ac_trim.data h p")
+    assert "vdd  vdd  0 dc 1.62" in text
+
+
+def test_ac_deck_of_a_sample_keeps_the_searched_code(tmp_path):
+    text = ac_deck(tmp_path, None)
+    assert "ac_code0" not in text and "alter vbit" not in text
+    assert "benches/code_search.sp" in text
+
+
 def test_correlation_accepts_bp_at_unity():
     trim.check_correlation(-0.025, 0.31, -0.040, 0.34)
 

@@ -43,16 +43,18 @@ labels these runs "on the schematic", because not every block is drawn;
 the run folders hold the extracted DDCCTA. The corners of the
 specification are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and
 cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The code is
-found at 27 C and 1.8 V at each corner and then held. Rows marked
+found at 27 C and 1.8 V at each corner and then held. A mismatch sample
+takes its code from the single-point .ac search of Section 5. Rows marked
 "project" are the project's own, beyond the specification. The figures
 are given in the following table.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | trimmed code | | 44 | 7 | 102 | |
+| codes between the transient and .ac searches, project | 1 | 0 | 0 | 0 | met |
 | f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5944 | 1.6124 | 1.5846 | met |
 | f0 at the corner, code held (MHz) | 1.52 to 1.68 | 1.5944 | 1.6492 | 1.5405 | met |
-| f0 over 8 mismatch samples, code held (MHz); project aim +/-4% | 1.52 to 1.68 | 1.5933 to 1.6070 | 1.6346 to 1.6649 | 1.5378 to 1.5470 | met; aim missed at ss_cold (+4.06%) |
+| f0 over 8 mismatch samples, code held (MHz); project aim +/-4% | 1.52 to 1.68 | 1.5893 to 1.6054 | 1.6346 to 1.6650 | 1.5377 to 1.5470 | met; aim missed at ss_cold (+4.06%) |
 | Q at the corner | 0.85 to 1.15 | 0.990 | 1.008 | 0.983 | met |
 | Q over 8 mismatch samples, range | 0.85 to 1.15 | 0.982 to 1.012 | 0.990 to 1.034 | 0.974 to 1.003 | met |
 | f0 spread, 1.62 to 1.98 V, code held (%), project | 0.6 | 0.188 | 0.094 | 0.240 | met |
@@ -79,9 +81,10 @@ following table.
 | row | limit | ss_lowres | ff_cold | ff_hot_lowv | ss_hot | ss_hot_lowres | status |
 |---|---|---|---|---|---|---|---|
 | trimmed code | | 115 | 0 | 102 | 7 | 115 | |
+| codes between the transient and .ac searches, project | 1 | 1 | 0 | 0 | 0 | 1 | met |
 | f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5904 | 1.6078 | 1.5846 | 1.6124 | 1.5904 | met |
 | f0 at the crossing, code held (MHz) | 1.52 to 1.68 | 1.6210 | 1.6463 | 1.5368 | 1.5637 | 1.5417 | met |
-| f0 over 8 mismatch samples (MHz); project aim +/-4% | 1.52 to 1.68 | 1.6120 to 1.6260 | 1.6115 to 1.6537 | 1.5339 to 1.5433 | 1.5546 to 1.5710 | 1.5375 to 1.5438 | met; aim missed at ff_hot_lowv (-4.13%) |
+| f0 over 8 mismatch samples (MHz); project aim +/-4% | 1.52 to 1.68 | 1.6120 to 1.6245 | 1.6115 to 1.6537 | 1.5339 to 1.5433 | 1.5546 to 1.5710 | 1.5335 to 1.5438 | met; aim missed at ff_hot_lowv (-4.13%) and ss_hot_lowres (-4.16%) |
 | Q at the crossing | 0.85 to 1.15 | 0.963 | 1.017 | 0.984 | 1.006 | 0.969 | met |
 | f0 spread, 1.62 to 1.98 V (%), project | 0.6 | 0.357 | 0.141 | 0.240 | 0.077 | 0.276 | met |
 | lp noise (uVrms) | 150 | 97.3 | 116.7 | 127.2 | 144.9 | 124.3 | met |
@@ -248,19 +251,21 @@ front end in signoff/front_end.toml (supply spread, rejection, gm-path
 margin, noise aim); the mismatch rows (f0 and offset over 8 samples) are
 written in each. signoff/ddccta.toml signs off the drawn DDCCTA.
 
-On this machine (8 cores) the biquad configuration took 22 min 30 s and
-the crossing configuration 24 min 20 s in the runs of 24 December 2026,
-most of it in the trim transients of the 64 mismatch samples, so `make
-test` takes about 50 minutes, over the 30 minutes that CI aims at, and
-longer on fewer cores.
+On this machine (8 cores) `make test` took 12 min 34 s in the run of 24
+December 2026, of which 7 min for the biquad configuration and 5 min for
+the crossing configuration.
 
-The noise, THD and stability decks find the corner's code themselves before
-their analysis. Each runs the tester's successive-approximation search as
-single-point .ac runs at 27 C and 1.8 V, then restores the corner's supply
-and temperature and prints the code that it holds. The search is one
-.control block in benches/code_search.sp, which each deck includes. The
-tester's phase target is kept in benches/tester_target.sp, which the trim
-bench reads too.
+The noise, THD, stability, supply-rejection and offset decks find the
+corner's code themselves before their analysis. Each runs the tester's
+successive-approximation search as single-point .ac runs at 27 C and 1.8 V,
+then restores the corner's supply and temperature and prints the code that
+it holds. The search is one .control block in benches/code_search.sp, which
+each deck includes. The trim bench runs the tester's transient search with
+the logic under Icarus on the nominal part of each corner, and the
+single-point search beside it (row search_match holds the two within one
+code). Its mismatch samples take their code from the single-point search.
+The tester's phase target is kept in benches/tester_target.sp, which the
+trim bench reads too.
 
 The stock flow of the trim search, with its figures (run folder
 build/flow):
