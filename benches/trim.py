@@ -232,18 +232,22 @@ def write_search_deck(run, env):
 
 
 def write_ac_deck(run, env, tester_code):
-    """The tester's code held where there is one, else the single-point search's."""
+    """The tester's code held where there is one, else the single-point search's.
+
+    The bank ends and the supply ends are swept on the nominal part only,
+    because no mismatch row reads them.
+    """
     code_drive = []
     for k in range(BITS):
         code_drive += [f"vbit{k} bit{k} 0 dc 0",
                        f"bdrive{k} drive{k} 0 v = v(vccd)*v(bit{k})",
                        f"rcode{k} drive{k} code{k} 50"]
     held_code = ""
+    supply_ends = []
     if tester_code is not None:
         held_code = BANK_ENDS.format(hold_zero=hold_lines(0), hold_full=hold_lines(2 ** BITS - 1),
                                      hold_code=hold_lines(tester_code))
-    supply_ends = []
-    for supply in SUPPLY_ENDS:
+    for supply in SUPPLY_ENDS if tester_code is not None else ():
         supply_ends += [f"alter vdd dc={supply}", f"alter vccd dc={supply}",
                         "ac dec 400 200k 13Meg", "let h = mag(v(bp)/v(vin))",
                         f"wrdata {supply_name(supply)}.data h"]
@@ -341,9 +345,9 @@ def main():
     freq, (magnitude, phase) = measure.read_wrdata(run / "ac_trim.data", 2)
     figures["ac_trim"] = measure.bandpass_f0_q(freq, magnitude)
     peak_phase = float(np.interp(np.log(figures["ac_trim"][0]), np.log(freq), phase))
-    names = ["ac_corner"] + [supply_name(s) for s in SUPPLY_ENDS]
+    names = ["ac_corner"]
     if tester_code is not None:
-        names += ["ac_code0", "ac_code127"]
+        names += ["ac_code0", "ac_code127"] + [supply_name(s) for s in SUPPLY_ENDS]
     for name in names:
         freq, (magnitude,) = measure.read_wrdata(run / f"{name}.data", 1)
         figures[name] = measure.bandpass_f0_q(freq, magnitude)
@@ -363,6 +367,8 @@ def main():
     print(f"f0_mhz = {figures['ac_corner'][0] / 1e6:.5f}")
     print(f"q = {figures['ac_corner'][1]:.4f}")
 
+    if tester_code is None:
+        return
     low, high = (figures[supply_name(supply)] for supply in SUPPLY_ENDS)
     for supply, (f0, q) in zip(SUPPLY_ENDS, (low, high)):
         print(f"at {supply} V and {env['SIGNOFF_TEMP']} C: f0 {f0 / 1e6:.5f} MHz, Q {q:.4f}")

@@ -896,12 +896,13 @@ digital co-simulation that holds the code for every .ac run (trim.sp).
 The transient is also the largest part of a trim run (about 30 of 45 s at
 tt), so a mismatch sample now takes its code from the single-point .ac
 search of benches/code_search.sp, as the noise, THD, stability, supply
-rejection and offset decks do, and skips the code 0 and code 127 sweeps,
-which only check the direction of the bank. The nominal run of each corner
-keeps the tester's transient and runs both searches, and the row
-search_match holds them within one code of each other. The two searches
-gave the same code at tt, ss_cold and ff_hot in the biquad run of 24
-December 2026 (signoff run, extracted core). Over the 22 samples whose
+rejection and offset decks do. It also skips the code 0 and code 127
+sweeps, which only check the direction of the bank, and the sweeps at 1.62
+and 1.98 V, which only the nominal row f0_supply reads. The nominal run of
+each corner keeps the tester's transient and runs both searches, and the
+row search_match holds them within one code of each other. The two
+searches gave the same code at tt, ss_cold and ff_hot in the biquad run of
+24 December 2026 (signoff run, extracted core). Over the 22 samples whose
 transient finished in that run, 18 gave the same code and 4 a code one
-higher from the .ac search (trim runs against the offset deck's search).
-A sample's trim run takes about 20 s in place of 45 to 60 s.
+higher from the .ac search (trim runs against the offset deck's search). A
+sample's trim run takes about 15 to 20 s in place of 45 to 60 s.

@@ -58,11 +58,12 @@ def test_ac_deck_holds_the_tester_code_after_the_bank_ends(tmp_path):
     ends = text.index("wrdata ac_code127.data h")
     assert text.index("alter vbit1 dc=1", ends) < text.index("wrdata ac_trim.data h p")
     assert "vdd  vdd  0 dc 1.62" in text
+    assert "wrdata ac_supply_162.data h" in text and "wrdata ac_supply_198.data h" in text
 
 
 def test_ac_deck_of_a_sample_keeps_the_searched_code(tmp_path):
     text = ac_deck(tmp_path, None)
-    assert "ac_code0" not in text and "alter vbit" not in text
+    assert "ac_code0" not in text and "alter vbit" not in text and "ac_supply" not in text
     assert "benches/code_search.sp" in text
 
 
