@@ -251,9 +251,11 @@ front end in signoff/front_end.toml (supply spread, rejection, gm-path
 margin, noise aim); the mismatch rows (f0 and offset over 8 samples) are
 written in each. signoff/ddccta.toml signs off the drawn DDCCTA.
 
-On this machine (8 cores) `make test` took 12 min 34 s in the run of 24
-December 2026, of which 7 min for the biquad configuration and 5 min for
-the crossing configuration.
+On this machine (8 cores) `.ci/run` took 11 min 18 s on a clean clone in
+the run of 24 December 2026, of which about 6 min for the biquad
+configuration (faults included) and 5 min for the crossing configuration.
+Restricted to two cores, the run before the last change to the trim bench
+took 31 min 55 s.
 
 The noise, THD, stability, supply-rejection and offset decks find the
 corner's code themselves before their analysis. Each runs the tester's
