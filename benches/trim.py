@@ -8,11 +8,12 @@ import re
 import subprocess
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import numpy as np  # noqa: E402
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from model import blocks  # noqa: E402
 
 # trim conditions
 TRIM_VDD = 1.8
@@ -119,7 +120,7 @@ let code = {code_sum}
 echo "trim code $&code"
 echo "trim done $&done_end"
 echo "trim correlation $&vin_i $&vin_q $&bp_i $&bp_q"
-echo "trim search finished"
+echo "search finished"
 .endc
 .end
 """
@@ -247,10 +248,10 @@ def write_ac_deck(run, env, tester_code):
     if tester_code is not None:
         held_code = BANK_ENDS.format(hold_zero=hold_lines(0), hold_full=hold_lines(2 ** BITS - 1),
                                      hold_code=hold_lines(tester_code))
-    for supply in SUPPLY_ENDS if tester_code is not None else ():
-        supply_ends += [f"alter vdd dc={supply}", f"alter vccd dc={supply}",
-                        "ac dec 400 200k 13Meg", "let h = mag(v(bp)/v(vin))",
-                        f"wrdata {supply_name(supply)}.data h"]
+        for supply in SUPPLY_ENDS:
+            supply_ends += [f"alter vdd dc={supply}", f"alter vccd dc={supply}",
+                            "ac dec 400 200k 13Meg", "let h = mag(v(bp)/v(vin))",
+                            f"wrdata {supply_name(supply)}.data h"]
     corner_vdd = float(env["SIGNOFF_VDD"])
     text = AC_DECK.format(
         circuit=circuit(env, corner_vdd), root=ROOT, vdd=TRIM_VDD, code_drive="\n".join(code_drive),
@@ -295,17 +296,12 @@ def searched_code(log):
     return int(match.group(1))
 
 
-def simulate(run, deck, finished):
+def simulate(run, deck):
     # benches/code_search.sp includes the target through $ROOT
-    result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=run, capture_output=True, text=True,
-                            env=os.environ | {"ROOT": str(ROOT)})
-    log = result.stdout + result.stderr
-    (run / f"{deck}.log").write_text(log)
-    if result.returncode != 0 or finished not in log:
-        fail(f"ngspice did not finish; see {deck}.log")
-    if re.search(r"^\s*Error", log, re.M | re.I):
-        fail(f"ngspice reported an error; see {deck}.log")
-    return log
+    try:
+        return blocks.run_deck(run, deck, env=os.environ | {"ROOT": str(ROOT)})
+    except blocks.BlockError as error:
+        fail(str(error))
 
 
 def main():
@@ -331,14 +327,14 @@ def main():
     if not env["SIGNOFF_SEED"]:
         compile_logic(run)
         write_search_deck(run, env)
-        log = simulate(run, "search", "trim search finished")
+        log = simulate(run, "search")
         tester_code = int(round(echoed(log, "code", 1)[0]))
         if echoed(log, "done", 1)[0] < TRIM_VDD / 2:
             fail(f"done is low at the end of the search (code {tester_code})")
         check_correlation(*echoed(log, "correlation", 4))
 
     write_ac_deck(run, env, tester_code)
-    search_code = searched_code(simulate(run, "trim", "trim finished"))
+    search_code = searched_code(simulate(run, "trim"))
     code = search_code if tester_code is None else tester_code
 
     figures = {}
