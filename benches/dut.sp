@@ -4,7 +4,7 @@
 * The deck supplies vdd, vccd and the source at vin. vcm comes from a
 * mid-rail reference through 1 kOhm, and each output drives the ADC's 2 pF.
 
-xdut vin vcm lp bp hp code0 code1 code2 code3 code4 code5 code6 vdd vccd 0 biquad
+xdut vin vcm lp bp hp en code0 code1 code2 code3 code4 code5 code6 vdd vccd 0 biquad
 
 * mid-rail reference
 vmid mid 0 dc 0.9
@@ -39,6 +39,15 @@ rcode3 drive3 code3 1k
 rcode4 drive4 code4 1k
 rcode5 drive5 code5 1k
 rcode6 drive6 code6 1k
+
+* ----------------------------------------------------------------------
+* Enable pin
+* ----------------------------------------------------------------------
+* A kit buffer on vccd drives en, so that with vccd at 0 V the pin is left
+* to the macro's keeper. venable holds en high until a bench lowers it.
+venable enable 0 pwl(0 1 1 1)
+benable enable_in 0 v = v(vccd) * v(enable)
+xenable enable_in 0 0 vccd vccd en sky130_fd_sc_hd__buf_1
 
 * ADC inputs
 clp lp 0 2p

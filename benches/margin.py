@@ -25,7 +25,7 @@ GM_CELLS = ("ddccta", "bias")
 
 # The bank switches sit in triode by design, and the kit's logic cells are
 # not the project's, so neither is walked.
-SKIPPED_CELLS = ("cap_bank",)
+SKIPPED_CELLS = ("cap_pair",)
 KIT_CELLS = "sky130_fd_sc_hd__"
 
 # A zero-current state of the bias draws almost nothing, and would read as

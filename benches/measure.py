@@ -173,8 +173,12 @@ def thd_pct(time, value, freq, cycles, harmonics=9):
 # ----------------------------------------------------------------------
 # settling
 # ----------------------------------------------------------------------
-def settle_time(time, value, start, band=0.05):
-    """Time from `start` until `value` enters and stays within `band` of its last value."""
+def settle_time(time, value, start, band=0.05, absolute=None):
+    """Time from `start` until `value` enters and stays within `band` of its last value.
+
+    band is relative to the last value, or `absolute` is the band in the
+    waveform's own unit.
+    """
     time = np.asarray(time, float)
     value = np.asarray(value, float)
     if time.size < 3 or np.any(np.diff(time) < 0) or np.any(~np.isfinite(value)):
@@ -182,7 +186,8 @@ def settle_time(time, value, start, band=0.05):
     if not time[0] <= start <= time[-1]:
         raise MeasureError("start lies outside the waveform")
     final = value[-1]
-    outside = np.nonzero(np.abs(value - final) > band * abs(final))[0]
+    width = band * abs(final) if absolute is None else absolute
+    outside = np.nonzero(np.abs(value - final) > width)[0]
     if outside.size == 0:
         return 0.0
     last = int(outside[-1])

@@ -93,9 +93,10 @@ def main():
                   ("trim", TRIM_TEMP, TRIM_VDD)]
     try:
         ports = blocks.simulate(run, header, netlist_path, conditions, top_text)
-        values = {condition: blocks.parameters(ports[condition]) for condition, _, _ in conditions}
-        core = blocks.core(values["corner"])
         loads = blocks.loads(netlist_path.read_text(), top_text, header.read_text())
+        leads = (loads.lead_in, loads.lead_out)
+        values = {condition: blocks.parameters(ports[condition], leads=leads) for condition, _, _ in conditions}
+        core = blocks.core(values["corner"])
         model_code = search.search(search.flags(blocks.core(values["trim"]), loads))
     except (blocks.BlockError, NetlistError, ModelError, measure.MeasureError, KeyError,
             ZeroDivisionError) as error:

@@ -15,33 +15,26 @@ vsource source 0 dc 0.9 ac 1 pulse(0.9 0.95 2u 10n 10n 20u 40u)
 rsource source vin 50
 
 * ----------------------------------------------------------------------
-* Copy of the top level with the X loop opened at xs
+* Leaves of the top level with the X loop opened at xs
 * ----------------------------------------------------------------------
-* The copy repeats ip/biquad.sp with xs taken apart from x, and its banks
-* take the code from the DUT's code pins. Only switch gates load those
-* pins, so they sit at the code buffers' levels (0 or vccd).
-* 1 GH closes the loop at DC and a 1 F coupling injects the test signal.
-* y2 and y3 are held at AC ground the same way, so that the filter's own
-* loops through z and o stay out of the X loop's gain.
-xbias_open ib_ddcc_o ib_ota_o ib_bp_o ib_lp_o ib_hp_o ib_vcm_o vdd 0 bias
-xcore_open vin_o y2_o y3_o x_o xs_o z_o o_o vcm_rc_o ib_ddcc_o ib_ota_o vdd 0 ddccta
-xr1_open x_o vcm_buf_o 0 sky130_fd_pr__res_high_po_0p35 l=13.3
-xclead1_open vin_o z_o sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xclead2_open o_o z_o sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xbank1_open z_o code0 code1 code2 code3 code4 code5 code6 0 cap_bank
-xbank2_open o_o code0 code1 code2 code3 code4 code5 code6 0 cap_bank
-xfvcm_open vcm vcm_buf_o ib_vcm_o vdd 0 follower units=6 wc=28 lz=4.0
-xcvcm_open vcm_buf_o 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xrref_open vcm vcm_rc_o 0 sky130_fd_pr__res_high_po_0p35 l=2009
-xcref_open vcm_rc_o 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xfbp_open z_o bp_o ib_bp_o vdd 0 follower units=3 wc=32 lz=6.5
-xflp_open o_o lp_o ib_lp_o vdd 0 follower units=3 wc=34 lz=7.5
-xrhp_open x_o hp_in_o 0 sky130_fd_pr__res_high_po_0p35 l=29.2
-xfhp_open hp_in_o hp_o ib_hp_o vdd 0 follower units=3 wc=32 lz=14
-cw_z_open  z_o  0 40f $ estimated wire load, as in the top level
-cw_o_open  o_o  0 40f $ estimated wire load, as in the top level
-cw_x_open  x_o  0 30f $ estimated wire load, as in the top level
-cw_hp_in_open hp_in_o 0 10f $ estimated wire load, as in the top level
+* The banks take the code from the DUT's code pins, which sit at the code
+* buffers' levels (0 or vccd). 1 GH closes the loop at DC and a 1 F
+* coupling injects the test signal. y2 and y3 are held at AC ground the
+* same way, so that the filter's own loops through z and o stay out of the
+* X loop's gain.
+xbias_open ib_ddcc_o ib_ota_o ib_bp_o ib_lp_o ib_hp_o ib_vcm_o vdd on_o off_o vdd 0 bias
+xcore_open vin_o y2_o y3_o x_o xs_o z_o o_o vcm_rc_o vcm_buf_o hp_in_o ib_ddcc_o ib_ota_o vdd 0 ddccta
+xcaps_open z_o o_o code0 code1 code2 code3 code4 code5 code6 0 cap_pair
+xmid_open  vcm vcm_buf_o vcm_rc_o ib_vcm_o on_o off_o vdd 0 midrail
+xfbp_open  z_o     bp_o ib_bp_o on_o off_o vdd 0 follower_bp
+xflp_open  o_o     lp_o ib_lp_o on_o off_o vdd 0 follower_lp
+xfhp_open  hp_in_o hp_o ib_hp_o on_o off_o vdd 0 follower_hp
+
+* top-level wire loads and the ADC
+cw_z_open     z_o     0 40f
+cw_o_open     o_o     0 40f
+cw_x_open     x_o     0 10f
+cw_hp_in_open hp_in_o 0 10f
 clp_open lp_o 0 2p
 cbp_open bp_o 0 2p
 chp_open hp_o 0 2p

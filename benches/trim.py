@@ -51,7 +51,7 @@ vdd  vdd  0 dc {vdd}
 vccd vccd 0 dc {vdd}
 
 * device under test, ADC loads on every output
-xdut vin vcm lp bp hp {code_pins} vdd vccd 0 biquad
+xdut vin vcm lp bp hp vccd {code_pins} vdd vccd 0 biquad
 clp lp 0 2p
 cbp bp 0 2p
 chp hp 0 2p
@@ -168,6 +168,14 @@ ac dec 400 200k 13Meg
 let h = mag(v(bp)/v(vin))
 wrdata ac_code127.data h
 {hold_code}"""
+
+
+def end_margin(code):
+    """Codes between the trimmed code and the nearer end of the bank."""
+    top = 2 ** BITS - 1
+    if not 0 <= code <= top:
+        raise measure.MeasureError(f"code {code} is outside the bank")
+    return min(code, top - code)
 
 
 def fail(message):
@@ -357,6 +365,7 @@ def main():
         print(f"f0 at code 0 and code 127: {figures['ac_code0'][0] / 1e6:.4f} and "
               f"{figures['ac_code127'][0] / 1e6:.4f} MHz")
         print(f"search_gap_codes = {abs(search_code - tester_code)}")
+    print(f"code_end_codes = {end_margin(code)}")
     print(f"bp phase at the trimmed peak: {peak_phase * 1e3:.1f} mrad, against "
           f"{-(target['follower_lag_rad'] + target['core_lag_rad']) * 1e3:.1f} mrad in the tester target")
     print(f"f0_trim_mhz = {figures['ac_trim'][0] / 1e6:.5f}")

@@ -906,3 +906,78 @@ searches gave the same code at tt, ss_cold and ff_hot in the biquad run of
 transient finished in that run, 18 gave the same code and 4 a code one
 higher from the .ac search (trim runs against the offset deck's search). A
 sample's trim run takes about 15 to 20 s in place of 45 to 60 s.
+
+9. Power-down and the leaves
+============================
+
+The blocks were recut into the leaves that will be drawn (ddccta with R1,
+both lead MIMs and the hp feed; cap_pair; follower_bp, follower_lp and
+follower_hp; midrail; bias), and an en pin was added. The entries below
+are the budgets written before sizing and the failures met on the way.
+
+9.1 Off-current budget
+----------------------
+
+Leakage of one micrometre of gate width with 1.98 V across it and the
+gate at its source, at ff and 85 C (one operating point on the kit's
+models, 25 December 2026), and at tt for comparison, is given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - ff, 85 C (nA/um)
+     - tt, 27 C (nA/um)
+   * - nfet_01v8, l = 1
+     - 0.004
+     - 0.002
+   * - nfet_01v8, l = 0.15
+     - 0.046
+     - 0.002
+   * - nfet_01v8_lvt, l = 0.5
+     - 0.035
+     - 0.003
+   * - pfet_01v8, l = 1 and l = 4
+     - 0.003
+     - 0.002
+   * - pfet_01v8, l = 0.15
+     - 52
+     - 0.47
+   * - sky130_fd_sc_hd__inv_1 or buf_1, whole cell
+     - 0.02 to 0.08
+     - 0.002 to 0.008
+
+With en low every branch from vdd to vss holds at least one device with
+its gate at its source, so the off current is the leakage of those
+devices. Budget by branch at ff, 85 C, 1.98 V, before sizing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - devices off across the supply
+     - budget (nA)
+   * - bias
+     - 13 output mirrors (260 um, l = 4), beta multiplier, start-up
+       series switch, two inverters
+     - 5
+   * - ddccta
+     - sources and sinks, about 400 um at l of 0.5 and more
+     - 20
+   * - three followers and midrail
+     - output pull-ups (240 um, l = 1), tails and mirrors
+     - 10
+   * - code buffers and en keeper, vccd
+     - seven buf_1
+     - 1
+   * - total
+     -
+     - 36
+
+The budget is 36 nA against the 10 uA of every corner, and a few nA at tt
+against 1 uA, as long as no minimum-length pfet is off across the supply.
+At 52 nA/um one such pfet of a few micrometres would take the whole tt
+margin at hot corners. The start-up's series switch (xmpsd) is therefore
+drawn at l = 0.5, and every pfet that is off in power-down is 0.5 um long
+or more.

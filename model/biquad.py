@@ -28,7 +28,6 @@ import numpy as np
 
 F_TRIM = 1.6e6
 SWEEP = (2e5, 1.3e7)
-BOLTZMANN = 1.380649e-23
 
 
 class ModelError(Exception):
@@ -168,12 +167,12 @@ class Biquad:
     # ------------------------------------------------------------------
     # lp noise
     # ------------------------------------------------------------------
-    def noise(self, sources, temp):
+    def noise(self, sources):
         """lp noise density squared (V^2/Hz) of each source on the sources' grid.
 
         sources holds freq and the densities of the blocks: short-circuit
-        currents at z and o (A/rtHz), and the lp follower, the vcm follower
-        and the OTA reference (V/rtHz). R1 is thermal at temp (C).
+        currents at z and o (A/rtHz), R1's own within the current at z, and
+        the lp follower, the vcm follower and the OTA reference (V/rtHz).
         """
         p = self.core
         freq = np.asarray(sources["freq"], float)
@@ -187,7 +186,6 @@ class Biquad:
         return {
             "ddccta_z": to_z * density["ddccta_z"],
             "ddccta_o": to_o * density["ddccta_o"],
-            "r1": to_z * p.alpha ** 2 * 4 * BOLTZMANN * (temp + 273.15) / p.r1,
             "vcm_follower": to_z * p.alpha ** 2 * density["vcm_follower"] / z1,
             "reference": to_o * gm * density["reference"],
             "lp_follower": density["lp_follower"],

@@ -47,6 +47,7 @@ vdd  vdd 0 dc {vdd}
 vss  vss 0 dc 0
 vmid mid 0 dc {vcm}
 rvcm mid vcm 1k
+ven  en  0 dc {vdd}
 
 * drives and current senses
 vy1  y1  0   dc {vcm} ac 0
@@ -171,11 +172,31 @@ def read_ports(log, conditions):
 # ----------------------------------------------------------------------
 # parameters from the port runs
 # ----------------------------------------------------------------------
-def parameters(ports, freq=F0):
+def without_leads(ports, leads):
+    """Port values with the currents of the core's two lead MIMs taken out.
+
+    The model adds the leads from the netlist (y1 to z and o to z), so the
+    port currents at z and o must not hold them twice.
+    """
+    lead_in, lead_out = leads
+    found = dict(ports)
+    for label, freq in (("low", LOW), ("f0", F0)):
+        s = 2j * math.pi * freq
+        for key, term in ((("y1", label, "iz"), s * lead_in),
+                          (("z", label, "iz"), -s * (lead_in + lead_out)),
+                          (("o", label, "iz"), s * lead_out),
+                          (("o", label, "io"), -s * lead_out),
+                          (("z", label, "io"), s * lead_out)):
+            found[key] = ports[key] - term
+    return found
+
+
+def parameters(ports, freq=F0, leads=(0.0, 0.0)):
     """Port-model parameters of the ddccta with its real loads, Section 4 notation."""
     w = 2 * math.pi * freq
     # a pole's phase grows by the difference of the two frequencies
     w_pole = w - 2 * math.pi * LOW
+    ports = without_leads(ports, leads)
 
     def get(run, label, name):
         return ports[run, label, name]
@@ -263,16 +284,15 @@ noise sources of the biquad's blocks
 .include {header}
 .include {netlist}
 
-* top level with z and o forced, R1 noiseless
+* top level with z and o forced
 {body}
-rr1  x   r1m {r1} noisy=0
 
 * supplies and mid-rail
 vdd  vdd 0 dc {vdd}
 vss  vss 0 dc 0
 vmid mid 0 dc {vcm}
 rvcm mid vcm 1k
-vload rload 0 dc {vcm}
+ven  en  0 dc {vdd}
 vrefq refq 0 dc {vcm}
 
 * inputs and nodes held, currents sensed
@@ -317,11 +337,11 @@ def _noise_lines():
     return "\n".join(lines)
 
 
-def simulate_noise(folder, header, netlist_path, temp, vdd, r1, top_text):
+def simulate_noise(folder, header, netlist_path, temp, vdd, top_text):
     """Noise density of each source, in V or A per root Hz, on one frequency grid."""
     folder = pathlib.Path(folder)
     text = NOISE_DECK.format(header=header, netlist=netlist_path, body="\n".join(netlist.noise_body(top_text)),
-                             r1=r1, vdd=vdd, vcm=VCM, temp=temp, runs=_noise_lines())
+                             vdd=vdd, vcm=VCM, temp=temp, runs=_noise_lines())
     (folder / "noise.sp").write_text(text)
     for name in NOISE_OUTPUTS:
         (folder / f"noise_{name}.data").unlink(missing_ok=True)

@@ -6,6 +6,7 @@ import re
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "ip" / "biquad.sp"
+CORE = ROOT / "ip" / "ddccta.sp"
 BITS = 7
 
 # off-state drain load of a bank switch per um of width, the estimate of
@@ -138,33 +139,37 @@ def _bit(net, name):
 # ----------------------------------------------------------------------
 # top level
 # ----------------------------------------------------------------------
-def top_capacitors(top_text, kit):
-    """Lead MIMs and the estimated wire loads at z and o."""
+def top_capacitors(top_text, kit, core_text=None):
+    """Lead MIMs of the core and the estimated wire loads at z and o."""
+    core_text = CORE.read_text() if core_text is None else core_text
+    leads = {}
+    for name, (nets, params) in instances(core_text, "ddccta").items():
+        if nets and "cap_mim" in nets[-1]:
+            leads.setdefault(tuple(nets[:2]), []).append(mim(params, kit))
+    if sorted(leads) != [("o", "z"), ("y1", "z")] or any(len(found) != 1 for found in leads.values()):
+        raise NetlistError("ddccta: lead MIMs are not y1 to z and o to z, one each")
     table = instances(top_text, "biquad")
     try:
-        lead_in, lead_out = table["xclead1"], table["xclead2"]
         wire_z, wire_o = table["cw_z"], table["cw_o"]
     except KeyError as missing:
         raise NetlistError(f"biquad: no {missing}") from None
-    if lead_in[0][:2] != ["vin", "z"] or lead_out[0][:2] != ["o", "z"]:
-        raise NetlistError("biquad: lead MIMs are not vin to z and o to z")
-    return {"lead_in": mim(lead_in[1], kit), "lead_out": mim(lead_out[1], kit),
+    return {"lead_in": leads["y1", "z"][0], "lead_out": leads["o", "z"][0],
             "wire_z": value(wire_z[0][2]), "wire_o": value(wire_o[0][2])}
 
 
 # Each edit must match exactly once, so that a changed top level stops the
 # model rather than leaving it on a stale deck.
 PORT_EDITS = {
-    "xcore": (["vin", "z", "o", "x", "x", "z", "o"], ["y1", "y2", "y3", "x", "x", "zc", "oc"]),
+    "xcore": (["vin", "z", "o", "x", "x", "z", "o", "vcm_rc", "vcm_buf"],
+              ["y1", "y2", "y3", "x", "x", "zc", "oc", "vcm_rc", "r1m"]),
     "xfbp": (["z", "bp"], ["zbp", "bp"]),
     "xflp": (["o", "lp"], ["olp", "lp"]),
-    "xr1": (["x", "vcm_buf"], ["x", "r1m"]),
 }
-PORT_DROPPED = ("xbank1", "xbank2", "xclead1", "xclead2", "cw_z", "cw_o", "cw_vin")
+PORT_DROPPED = ("xcaps", "cw_z", "cw_o", "cw_vin")
 
 
 def port_body(top_text):
-    """The top level with z and o opened for forcing, banks and lead MIMs removed."""
+    """The top level with z and o opened for forcing and the banks removed."""
     return _edited_body(top_text, PORT_EDITS)
 
 
@@ -191,12 +196,12 @@ def _edited_body(top_text, edits):
     return body
 
 
-# The noise deck keeps every source of the port deck but R1, the vcm
-# follower and the OTA reference, whose noise the model adds on its own.
-NOISE_EDITS = dict(PORT_EDITS, xcore=(PORT_EDITS["xcore"][0] + ["vcm_rc"], PORT_EDITS["xcore"][1] + ["refq"]),
-                   xr1=(["x", "vcm_buf"], ["rload", "vcm_buf"]))
+# The noise deck keeps every source of the port deck but the vcm follower
+# and the OTA reference, whose noise the model adds on its own. R1 sits in
+# the core, so its noise is part of the core's current at z.
+NOISE_EDITS = dict(PORT_EDITS, xcore=(PORT_EDITS["xcore"][0], PORT_EDITS["xcore"][1][:7] + ["refq", "r1m"]))
 
 
 def noise_body(top_text):
-    """The port deck's top level with R1 lifted off x and the OTA reference freed."""
+    """The port deck's top level with the OTA reference freed."""
     return _edited_body(top_text, NOISE_EDITS)

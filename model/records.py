@@ -40,9 +40,8 @@ GROUP_NAMES = {
     "interaction": "total less the sum of the groups",
 }
 NOISE_NAMES = {
-    "ddccta_z":     "DDCCTA, bias and x loads, at z",
+    "ddccta_z":     "DDCCTA with R1, bias and x loads, at z",
     "ddccta_o":     "DDCCTA OTA, at o",
-    "r1":           "R1",
     "vcm_follower": "vcm follower through R1",
     "reference":    "OTA reference filter",
     "lp_follower":  "lp follower",
@@ -69,12 +68,11 @@ def collect(runs):
         header, netlist_path = folder / "header.spice", folder / "cells.spice"
         conditions = [(f"temp{index}", temp, DRIFT_VDD) for index, temp in enumerate(DRIFT_TEMPS)]
         ports = blocks.simulate(folder, header, netlist_path, conditions, top_text)
-        record["drift"] = [{"temp": temp, "parameters": blocks.parameters(ports[label])}
+        leads = (record["loads"]["lead_in"], record["loads"]["lead_out"])
+        record["drift"] = [{"temp": temp, "parameters": blocks.parameters(ports[label], leads=leads)}
                            for label, temp, _ in conditions]
-        corner_values = record["parameters"]["corner"]
         temp, vdd = record["conditions"][0][1], record["conditions"][0][2]
-        record["noise"] = blocks.simulate_noise(folder, header, netlist_path, temp, vdd,
-                                                corner_values["r1"], top_text)
+        record["noise"] = blocks.simulate_noise(folder, header, netlist_path, temp, vdd, top_text)
         record["noise_bench_uvrms"] = noise_bench(pathlib.Path(runs), corner)
         record["written_by"] = "make model-parameters, from sign-off runs of the extracted DDCCTA"
         (PARAMETERS / f"{corner}.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -179,8 +177,7 @@ def drift():
 def noise_shares(record):
     core, loads = model_at(record, "corner")
     biquad = Biquad.at_code(core, loads, record["code"])
-    temp = record["conditions"][0][1]
-    densities = biquad.noise(record["noise"], temp)
+    densities = biquad.noise(record["noise"])
     return {name: integrated(record["noise"]["freq"], value) for name, value in densities.items()}, densities
 
 

@@ -20,7 +20,7 @@ TOP = (CASES / "margin_top.sp").read_text()
 
 
 def amp_devices(netlist_text=EXTRACTED):
-    return margin.walk(TOP, netlist_text, {"amp": SCHEMATIC, "cap_bank": SCHEMATIC})
+    return margin.walk(TOP, netlist_text, {"amp": SCHEMATIC, "cap_pair": SCHEMATIC})
 
 
 # ----------------------------------------------------------------------

@@ -192,12 +192,14 @@ def test_port_log_reading():
 def test_port_body_follows_the_top_level():
     top = (ROOT / "ip" / "biquad.sp").read_text()
     body = netlist.port_body(top)
-    assert any(line.startswith("xcore y1 y2 y3 x x zc oc ") for line in body)
-    assert not any(line.split()[0] in ("xbank1", "xclead1", "cw_z") for line in body)
+    assert any(line.startswith("xcore y1 y2 y3 x x zc oc vcm_rc r1m ") for line in body)
+    assert not any(line.split()[0] in ("xcaps", "cw_z", "xbuf0") for line in body)
+    noise = netlist.noise_body(top)
+    assert any(line.startswith("xcore y1 y2 y3 x x zc oc refq r1m ") for line in noise)
     with pytest.raises(netlist.NetlistError):
         netlist.port_body(top.replace("xcore vin z o x x z o", "xcore vin z o x x o z"))
     with pytest.raises(netlist.NetlistError):
-        netlist.port_body(top.replace("xclead2 o z", "xlead2 o z"))
+        netlist.port_body(top.replace("xcaps z o", "xcap z o"))
 
 
 def test_mim_from_kit_header(tmp_path):
@@ -255,17 +257,17 @@ def test_transimpedance_at_low_frequency():
 
 
 def test_noise_shares_known_answers():
-    from model.biquad import BOLTZMANN, integrated
+    from model.biquad import integrated
     biquad = Biquad(Core(gm=GM, r1=R1), 6e-12, 6e-12)
     freq = np.linspace(10.0, 1000.0, 50)
     zero = np.zeros(freq.size)
-    sources = {"freq": freq, "ddccta_z": zero, "ddccta_o": zero, "vcm_follower": zero,
+    sources = {"freq": freq, "ddccta_z": np.full(freq.size, 1e-12), "ddccta_o": zero, "vcm_follower": zero,
                "reference": zero, "lp_follower": np.full(freq.size, 10e-9)}
-    shares = biquad.noise(sources, 27.0)
+    shares = biquad.noise(sources)
     assert integrated(freq, shares["lp_follower"]) == pytest.approx(10e-9 * math.sqrt(990.0), rel=1e-9)
-    # far below f0, R1's noise current appears as 4kT R1 at lp
-    assert shares["r1"][0] == pytest.approx(4 * BOLTZMANN * 300.15 * R1, rel=1e-4)
-    assert np.all(shares["ddccta_z"] == 0)
+    # far below f0, a current at z appears at lp through R1
+    assert shares["ddccta_z"][0] == pytest.approx((1e-12 * R1) ** 2, rel=1e-4)
+    assert np.all(shares["ddccta_o"] == 0) and "r1" not in shares
 
 
 def test_noise_files_must_be_whole(tmp_path):
@@ -321,3 +323,53 @@ def test_operating_point_fallbacks_and_errors_are_not_clean():
     assert not blocks.clean_operating_point((CASES / "op_logs" / "last_failed.log").read_text())
     assert not blocks.clean_operating_point("Warning: singular matrix:  check node x\n")
     assert not blocks.clean_operating_point("Error: Transient op failed, timestep too small\n")
+
+
+# ----------------------------------------------------------------------
+# lead MIMs inside the core
+# ----------------------------------------------------------------------
+def with_leads(ports, lead_in, lead_out):
+    """Port values as the port deck reads them with the leads in the core."""
+    found = dict(ports)
+    for label, freq in (("low", blocks.LOW), ("f0", blocks.F0)):
+        s = 2j * math.pi * freq
+        found["y1", label, "iz"] += s * lead_in
+        found["z", label, "iz"] -= s * (lead_in + lead_out)
+        found["o", label, "iz"] += s * lead_out
+        found["o", label, "io"] -= s * lead_out
+        found["z", label, "io"] += s * lead_out
+    return found
+
+
+def test_parameters_without_the_core_leads():
+    ports = with_leads(synthetic_ports(KNOWN), 0.4e-12, 0.3e-12)
+    found = blocks.parameters(ports, leads=(0.4e-12, 0.3e-12))
+    for name, expected in KNOWN.items():
+        if name != "l_ret":
+            assert found[name] == pytest.approx(expected, rel=2e-3), name
+    # left in, the leads read as capacitance at z and a wrong c_x
+    kept = blocks.parameters(ports)
+    assert kept["c_z"] == pytest.approx(KNOWN["c_z"] + 0.7e-12, rel=2e-3)
+    swapped = blocks.parameters(ports, leads=(0.3e-12, 0.4e-12))
+    assert abs(swapped["c_o"] - KNOWN["c_o"]) > 0.5 * KNOWN["c_o"]
+
+
+def test_lead_mims_are_read_from_the_core():
+    core = """.subckt ddccta y1 y2 y3 x xs z o ref r1_return hp_feed ib_ddcc ib_ota vdd vss
+xl1 y1 z sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xl2 o  z sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xr1 x r1_return vss sky130_fd_pr__res_high_po_0p35 l=13.3
+.ends ddccta
+"""
+    top = ".subckt biquad vin z o vss\ncw_z z vss 40f\ncw_o o vss 30f\n.ends biquad\n"
+    kit = (2e-15, 0.0)
+    found = netlist.top_capacitors(top, kit, core)
+    assert found["lead_in"] == pytest.approx(2e-15 * 196)
+    assert found["lead_out"] == pytest.approx(2e-15 * 100)
+    assert found["wire_z"] == pytest.approx(40e-15) and found["wire_o"] == pytest.approx(30e-15)
+    with pytest.raises(netlist.NetlistError):
+        netlist.top_capacitors(top, kit, core.replace("xl2 o  z", "xl2 z  o"))
+    with pytest.raises(netlist.NetlistError):
+        netlist.top_capacitors(top, kit, core.replace("xr1 x", "xl3 y1 z sky130_fd_pr__cap_mim_m3_1 w=3 l=3\nxr1 x"))
+    with pytest.raises(netlist.NetlistError):
+        netlist.top_capacitors(top.replace("cw_o", "cw_q"), kit, core)

@@ -127,3 +127,14 @@ def test_target_missing_or_garbled_fails(tmp_path, old, new):
         trim.read_target(path)
     with pytest.raises(trim.measure.MeasureError):
         trim.read_target(tmp_path / "absent.sp")
+
+
+@pytest.mark.parametrize("code, margin", [(0, 0), (3, 3), (124, 3), (127, 0), (63, 63), (64, 63), (10, 10), (117, 10)])
+def test_end_margin_known_answer(code, margin):
+    assert trim.end_margin(code) == margin
+
+
+@pytest.mark.parametrize("code", [-1, 128])
+def test_end_margin_outside_the_bank_fails(code):
+    with pytest.raises(trim.measure.MeasureError):
+        trim.end_margin(code)

@@ -11,7 +11,7 @@ bias output currents into held consumer pins
 
 vsup vdd 0 pwl(0 0 1u {vdd})
 
-xlow  l1 l2 l3 l4 l5 l6 vdd 0 bias
+xlow  l1 l2 l3 l4 l5 l6 vdd on_low off_low vdd 0 bias
 vl1 l1 0 0.6
 vl2 l2 0 0.6
 vl3 l3 0 0.6
@@ -19,7 +19,7 @@ vl4 l4 0 0.6
 vl5 l5 0 0.6
 vl6 l6 0 0.6
 
-xhigh h1 h2 h3 h4 h5 h6 vdd 0 bias
+xhigh h1 h2 h3 h4 h5 h6 vdd on_high off_high vdd 0 bias
 vh1 h1 0 0.8
 vh2 h2 0 0.8
 vh3 h3 0 0.8

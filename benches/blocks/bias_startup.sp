@@ -27,11 +27,11 @@ xd5 ib_f3   ib_f3   vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 xd6 ib_f4   ib_f4   vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends loads
 
-xfast a1 a2 a3 a4 a5 a6 vdd_fast 0 bias
+xfast a1 a2 a3 a4 a5 a6 vdd_fast on_fast off_fast vdd_fast 0 bias
 xlf   a1 a2 a3 a4 a5 a6 0 loads
-xslow b1 b2 b3 b4 b5 b6 vdd_slow 0 bias
+xslow b1 b2 b3 b4 b5 b6 vdd_slow on_slow off_slow vdd_slow 0 bias
 xls   b1 b2 b3 b4 b5 b6 0 loads
-xdead c1 c2 c3 c4 c5 c6 vdd_dead 0 bias
+xdead c1 c2 c3 c4 c5 c6 vdd_dead on_dead off_dead vdd_dead 0 bias
 xld   c1 c2 c3 c4 c5 c6 0 loads
 
 * Dead-state check: the start-up gate of xdead is held at vss, so only

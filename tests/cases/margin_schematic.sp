@@ -12,7 +12,7 @@ xt2  tail bias2 vss  vss sky130_fd_pr__nfet_01v8     w=8  l=2
 xrd  out  vss   vss  sky130_fd_pr__res_high_po_0p35 l=10
 .ends amp
 
-.subckt cap_bank top b0 vss
+.subckt cap_pair top b0 vss
 xs0  plate0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ switch
 xu0  top plate0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-.ends cap_bank
+.ends cap_pair
