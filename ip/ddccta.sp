@@ -2,7 +2,7 @@
 * ddccta.sp -- DDCC with cascoded Z copy and degenerated OTA
 * ----------------------------------------------------------------------
 
-.subckt ddccta y1 y2 y3 x xs z o ref ib_ddcc ib_ota vdd vss
+.subckt ddccta y1 y2 y3 x xs z o ref r1_return hp_feed ib_ddcc ib_ota vdd vss
 
 * ----------------------------------------------------------------------
 * DDCC bias
@@ -140,5 +140,16 @@ xnmo1  co1    mo      smo1   vss  sky130_fd_pr__nfet_01v8  w=4   l=2 nf=2   ad=1
 xnmo2  co2    mo      smo2   vss  sky130_fd_pr__nfet_01v8  w=4   l=2 nf=2   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror
 xrmo1  smo1   vss     vss    sky130_fd_pr__res_high_po_0p35 l=25.9 $ 26.7 kOhm, 0.2 V at 7.5 uA, gm Rs near 3 against flicker
 xrmo2  smo2   vss     vss    sky130_fd_pr__res_high_po_0p35 l=25.9 $ matches rmo1
+
+* ----------------------------------------------------------------------
+* R1, hp feed and phase-lead capacitors
+* ----------------------------------------------------------------------
+* R1 sits beside the OTA degeneration in the layout, because gm R1 sets Q.
+xr1     x      r1_return vss  sky130_fd_pr__res_high_po_0p35 l=13.3 $ 14.2 kOhm, f0 with C1 and C2
+* Near its own crossover the hp follower's input loads x hard enough to
+* take 25 deg from the X loop's margin, so it is fed through 30 kOhm.
+xrhp    x      hp_feed   vss  sky130_fd_pr__res_high_po_0p35 l=29.2 $ 30 kOhm, pole near 90 MHz with the follower gate
+xclead1 y1     z              sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF, cancels the X loop lag at f0
+xclead2 o      z              sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ with xclead1, sC (y1 + o - z) into z
 
 .ends ddccta

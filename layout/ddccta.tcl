@@ -19,9 +19,11 @@ proc fail {message} {
 # Placement
 # ----------------------------------------------------------------------
 # Rows from bottom to top. A braced pair is interleaved ABBA between
-# dummies, every other name is placed alone. Each row holds one device type.
+# dummies, every other name is placed alone. Each row holds one device
+# model, except that resistors of different widths may share a row.
+# R1 stands beside the OTA degeneration pair, so that gm R1 holds Q.
 set rows {
-    {{xro1 xro2}}
+    {{xro1 xro2} xr1 xrhp}
     {{xra xrb} {xrfo1 xrfo2}}
     {{xrsn xrsnz} xrsd {xrnm1 xrnm2} {xrmo1 xrmo2} xrpo xrbo xrz xrb1 xrb2 xrb3 xrb6}
     {xnb0 xnb1 xnb2 xnb6 xno0 xno1 xno2 xnto {xnta1 xnta2} {xntb1 xntb2}}
@@ -29,7 +31,7 @@ set rows {
     {{xpco1 xpco2} {xpc1 xpc2} xpia xmpr {xmp xmpz} {xpxc xpzc}}
     {xpb1 xpb2 xpb3 xpb4 xpb6 xpo1 xpbo {xpfo1 xpfo2} {xpf1 xpf2}}
     {{xmo1 xmo2} {xma1 xma2} {xmb1 xmb2}}
-    {xcro xcc}
+    {xcro xcc xclead1 xclead2}
 }
 
 # nets given the lowest tracks and the innermost trunks
@@ -425,7 +427,8 @@ proc draw_row {row base x0} {
     set items {}
     foreach group $row {
         foreach name $group {
-            if {[dict get $::devices $name model] ne $model0} {
+            set model [dict get $::devices $name model]
+            if {$model ne $model0 && !($kind eq "res" && [device_kind $model] eq "res")} {
                 fail "$name: one row mixes $model0 and [dict get $::devices $name model]"
             }
         }
@@ -733,6 +736,7 @@ dict for {key xs} $track_vias {
 # tracks, with their ends on a trunk
 set trunk_span [dict create]
 set label_at [dict create]
+set track_mid [dict create]
 dict for {key span} $track_span {
     lassign $key r net
     lassign $span lo hi
@@ -760,6 +764,20 @@ dict for {key span} $track_span {
     }
     if {![dict exists $label_at $net]} {
         dict set label_at $net [list [expr {($lo + $hi) / 2.0}] $ty]
+    }
+    dict lappend track_mid $net [list [expr {($lo + $hi) / 2.0}] $ty]
+}
+
+# x is labelled on its track nearest xs, because the two are tied just
+# outside the cell and that tie loads the X loop.
+lassign [dict get $label_at xs] sx sy
+set nearest ""
+foreach at [dict get $track_mid x] {
+    lassign $at lx ly
+    set distance [expr {hypot($lx - $sx, $ly - $sy)}]
+    if {$nearest eq "" || $distance < $nearest} {
+        set nearest $distance
+        dict set label_at x $at
     }
 }
 dict for {net span} $trunk_span {

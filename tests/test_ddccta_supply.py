@@ -16,7 +16,7 @@ ddccta_supply = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(ddccta_supply)
 
 NETLIST = """\
-.subckt ddccta y1 y2 y3 x xs z o ref ib_ddcc ib_ota vdd vss
+.subckt ddccta y1 y2 y3 x xs z o ref r1_return hp_feed ib_ddcc ib_ota vdd vss
 xmpz   pz     gp      vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1
 xpzc   z      vbpc    pz     vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.5 $ cascode on z
 xnzc   z      vbnc    nz     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.5

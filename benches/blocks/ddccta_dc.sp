@@ -25,12 +25,11 @@ ry2    sy2    y2     1k
 ry3    sy3    y3     1k
 rxs    sxs    xsopen 1k
 
-* X load: R1 to a 0.9 V return through 100 Ohm
-xr1    x      xm     vss    sky130_fd_pr__res_high_po_0p35 l=13.3
-vix    xm     xr     0
+* X load: R1 inside the core, returned at 0.9 V through 100 Ohm
+vix    r1_return xr  0
 rret   xr     vret   100
 vret   vret   0      0.9
-cx     x      0      20f   $ hp follower gate
+chp    hp_feed 0     20f   $ hp follower gate
 
 * Z and O held at 0.9 V so that their DC currents can be read
 viz    z      zh     0
@@ -43,7 +42,7 @@ vrefs  vref   0      0.9
 * loop closed: xs on x, opened: xs on its own source
 * With the loop opened, the other pair takes the opposite differential, so the
 * folded cascode stays at its operating point while each pair is swept.
-xcore  y1 y2 y3 x xsn z o ref ib_ddcc ib_ota vdd vss ddccta
+xcore  y1 y2 y3 x xsn z o ref r1_return hp_feed ib_ddcc ib_ota vdd vss ddccta
 rclose x      xsn    1
 ropen  xsopen xsn    1e12
 

@@ -15,10 +15,9 @@ iota   0      ib_ota  5u
 vin    sin    0      dc 0.9 ac 1
 rin    sin    vin    1k
 
-* R1 to a quiet 0.9 V return, hp follower gate and wiring on x
-xr1    x      xm     vss    sky130_fd_pr__res_high_po_0p35 l=13.3
-vret   xm     0      0.9
-cx     x      0      20f   $ hp follower gate
+* R1 to a quiet 0.9 V return, hp follower gate on the feed, wiring on x
+vret   r1_return 0   0.9
+chp    hp_feed 0     20f   $ hp follower gate
 cxw    x      0      30f   $ estimated wiring of x
 
 * C1 and C2 as bench capacitors with their follower gates
@@ -32,7 +31,7 @@ rref   vref   ref    2meg
 cref   ref    0      10p
 vrefs  vref   0      0.9
 
-xcore  vin z o x x z o ref ib_ddcc ib_ota vdd vss ddccta
+xcore  vin z o x x z o ref r1_return hp_feed ib_ddcc ib_ota vdd vss ddccta
 
 .control
 set num_threads=1

@@ -14,28 +14,30 @@ vbm    brm    0      0
 fbd    0      ib_ddcc vbm   1
 fbo    0      ib_ota  vbm   1
 
-* DDCC inputs at mid-rail, X loop closed with R1
+* DDCC inputs at mid-rail, X loop closed with R1 inside the core
 vy     sy     0      0.9
 ry1    sy     y1     1k
 ry2    sy     y2     1k
 ry3    sy     y3     1k
-xr1    x      xm     vss    sky130_fd_pr__res_high_po_0p35 l=13.3
-rret   xm     vret   100
+rret   r1_return vret 100
 vret   vret   0      0.9
-cx     x      0      20f   $ hp follower gate
+chp    hp_feed 0     20f   $ hp follower gate
 
 * z and o forced, currents read in their sources
 vzs    zs     0      dc 0.9 ac 0
 viz    z      zs     0
 vos    os     0      0.9
 vio    o      os     0
+* copy of the o MIM from z, whose current is taken from i(vio)
+xcopy  lc     z      sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+vlc    lc     0      0
 rref   vref   ref    100k
 cref   ref    0      10p   $ mid-rail filter capacitor
 vrefs  vref   0      0.9
 
-xcore  y1 y2 y3 x x z o ref ib_ddcc ib_ota vdd vss ddccta
+xcore  y1 y2 y3 x x z o ref r1_return hp_feed ib_ddcc ib_ota vdd vss ddccta
 
-.save i(viz) i(vio) v(z)
+.save i(viz) i(vio) i(vlc) v(z)
 
 .control
 set num_threads=1
@@ -68,10 +70,10 @@ let gomax = vecmax(abs(go[5,255]))*1e6
 echo "go_o_us = $&go0"
 echo "go_o_max_us = $&gomax"
 
-* excess phase of gm at 1.6 MHz
+* excess phase of gm at 1.6 MHz, without the o MIM's current
 alter vzs ac = 1
 ac lin 1 1.6e6 1.6e6
-let lag = -cph(-i(vio)/v(z))*180/pi
+let lag = -cph(-(i(vio) - i(vlc))/v(z))*180/pi
 let lag0 = lag
 echo "ota_lag_deg_1p6mhz = $&lag0"
 .endc

@@ -19,10 +19,10 @@ vf2    ib_f2  0      0.6
 vf3    ib_f3  0      0.6
 vf4    ib_f4  0      0.6
 
-* y1 at mid-rail, R1 to a quiet return
+* y1 at mid-rail, R1 to a quiet return, hp follower gate on the feed
 vy1    y1     0      0.9
-xr1    x      xm     vss    sky130_fd_pr__res_high_po_0p35 l=13.3
-vret   xm     0      0.9
+vret   r1_return 0   0.9
+chp    hp_feed 0     20f
 
 * z and o held at mid-rail, their currents read in viz and vio
 viz    z      zh     0
@@ -36,7 +36,7 @@ cref   ref    0      10p
 vrefs  vref   0      0.9
 
 * connected as in the biquad: y2 on z, y3 on o, xs on x
-xcore  y1 z o x x z o ref ib_ddcc ib_ota vdd vss ddccta
+xcore  y1 z o x x z o ref r1_return hp_feed ib_ddcc ib_ota vdd vss ddccta
 
 .control
 set num_threads=1

@@ -21,12 +21,12 @@ ry1    sy1    y1     1k
 ry2    sy     y2     1k
 ry3    sy     y3     1k
 
-* X load as at the top level: R1, hp follower gate, estimated wire load
-xr1    x      xm     vss    sky130_fd_pr__res_high_po_0p35 l=13.3
-rret   xm     vret   100
+* X load as at the top level: R1 and the hp feed inside the core, R1
+* returned at 0.9 V, the hp follower gate on the feed
+rret   r1_return vret 100
 vret   vret   0      0.9
-cx     x      0      20f   $ hp follower gate
-cxw    x      0      50f   $ estimated wiring of x, R1 and xs
+chp    hp_feed 0     20f   $ hp follower gate
+cxt    x      0      10f   $ estimated tie of x to xs outside the core
 cxs    x      0      45f   $ xs gate that the break removes from x, 43 fF simulated
 
 * Z and O as at the top level, DC held through 100 kOhm
@@ -46,14 +46,12 @@ lbreak x      xs     1e3
 cbreak xs     inj    1
 vinj   inj    0      dc 0 ac 1
 
-* Z current read in vzm, lead MIM of the top level from y1
+* Z current read in vzm, with the current of both lead MIMs
 vzm    zc     z      0
-xlead  y1     lz     sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-vlz    lz     0      0
 
-xcore  y1 y2 y3 x xs zc o ref ib_ddcc ib_ota vdd vss ddccta
+xcore  y1 y2 y3 x xs zc o ref r1_return hp_feed ib_ddcc ib_ota vdd vss ddccta
 
-.save v(x) v(xs) v(y1) i(vzm) i(vlz)
+.save v(x) v(xs) v(y1) i(vzm)
 
 .control
 set num_threads=1
@@ -79,8 +77,13 @@ let lag = -cph(v(x)/v(y1))*180/pi
 let lag0 = lag
 echo "x_lag_deg_1p6mhz = $&lag0"
 
-* core lag: Z current with the lead MIM's current, against y1
-let core = (i(vzm) + i(vlz)) / v(y1)
+* core lag: Z current with the lead MIMs' current, against y1
+* z and o are held at AC ground here, so that the y1 MIM adds sC y1 to
+* the Z current and the o MIM adds nothing.
+alter cz = 1
+alter co = 1
+ac lin 1 1.6e6 1.6e6
+let core = i(vzm) / v(y1)
 let core_lag = -cph(core)*1000
 let core_lag0 = core_lag
 echo "core_lag_mrad_1p6mhz = $&core_lag0"
@@ -89,7 +92,7 @@ echo "core_lag_mrad_1p6mhz = $&core_lag0"
 alter vsup dc = 1.8
 option temp = 27
 ac lin 1 1.6e6 1.6e6
-let trim = (i(vzm) + i(vlz)) / v(y1)
+let trim = i(vzm) / v(y1)
 let trim_lag = -cph(trim)*1000
 let trim_lag0 = trim_lag
 echo "core_lag_trim_mrad = $&trim_lag0"
