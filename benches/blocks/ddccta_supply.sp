@@ -12,7 +12,7 @@ vsup   vdd    0      dc {vdd} ac 1
 vgnd   vss    0      0
 
 * bias block, follower legs held at 0.6 V as by their diodes
-xbias  ibd    ib_ota ib_f1  ib_f2  ib_f3  ib_f4  vdd    vss    bias
+xbias  ibd    ib_ota ib_f1  ib_f2  ib_f3  ib_f4  vdd    on     off    vdd    vss    bias
 vibd   ibd    ib_ddcc 0
 vf1    ib_f1  0      0.6
 vf2    ib_f2  0      0.6
