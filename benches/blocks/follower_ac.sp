@@ -2,7 +2,10 @@ follower open-loop gain in place
 * ----------------------------------------------------------------------
 * follower_ac.sp -- follower loop gain, phase margin and lag
 * ----------------------------------------------------------------------
-.include $ROOT/ip/follower.sp
+.include $ROOT/ip/follower_bp.sp
+.include $ROOT/ip/follower_lp.sp
+.include $ROOT/ip/follower_hp.sp
+.include $ROOT/ip/midrail.sp
 
 * ----------------------------------------------------------------------
 * The four followers as placed in biquad.sp
@@ -11,7 +14,8 @@ follower open-loop gain in place
 * in place as A = v(out) / (v(in) - v(out)). GBW is |A| f taken at
 * 5 MHz, on the dominant-pole slope below the nulling zero. Each
 * follower has its own supply, and the bias currents come from vbias,
-* so that a supply current is the follower's alone.
+* so that a supply current is the follower's alone. Every follower runs,
+* with on at its supply and off at ground.
 
 vbias vddb 0 {vdd}
 vsig  src  0 dc 0.9 ac 1
@@ -19,29 +23,28 @@ vsig  src  0 dc 0.9 ac 1
 vsupbp vddbp 0 {vdd}
 rbp    src inbp 100
 ibp    vddb ibbp 10u
-xbp    inbp outbp ibbp vddbp 0 follower units=8 wc=26 lz=2.75
+xbp    inbp outbp ibbp vddbp 0 vddbp 0 follower_bp
 clbp   outbp 0 2p
 
 vsuplp vddlp 0 {vdd}
 rlp    src inlp 100
 ilp    vddb iblp 5u
-xlp    inlp outlp iblp vddlp 0 follower units=6 wc=30 lz=4.5
+xlp    inlp outlp iblp vddlp 0 vddlp 0 follower_lp
 cllp   outlp 0 2p
 
 vsuphp vddhp 0 {vdd}
 rhp    src inhp 100
 ihp    vddb ibhp 2.5u
-xhp    inhp outhp ibhp vddhp 0 follower units=8 wc=26 lz=7.5
+xhp    inhp outhp ibhp vddhp 0 vddhp 0 follower_hp
 clhp   outhp 0 2p
 
-* vcm follower into its 2 pF MIM, with R1 of 16.7 kOhm to the mid-rail
+* vcm follower into its 2 pF MIM, with R1 of 14.2 kOhm to the mid-rail
 vmid    mid 0 0.9
 vsupvcm vddvcm 0 {vdd}
 rvcm    src invcm 100
 ivcm    vddb ibvcm 5u
-xvcm    invcm outvcm ibvcm vddvcm 0 follower units=8 wc=26 lz=3.0
-xcvcm   outvcm 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xr1     outvcm mid 0 sky130_fd_pr__res_high_po_0p35 l=15.82
+xvcm    invcm outvcm rcvcm ibvcm vddvcm 0 vddvcm 0 midrail
+xr1     outvcm mid 0 sky130_fd_pr__res_high_po_0p35 l=13.3
 
 .control
 set num_threads=1

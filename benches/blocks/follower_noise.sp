@@ -2,7 +2,7 @@ follower noise of the lp follower
 * ----------------------------------------------------------------------
 * follower_noise.sp -- follower output and input-referred noise
 * ----------------------------------------------------------------------
-.include $ROOT/ip/follower.sp
+.include $ROOT/ip/follower_lp.sp
 
 * supply and noiseless bench bias
 vsup vdd 0 {vdd}
@@ -11,7 +11,7 @@ ibias vdd ib 5u
 * unity follower from 0.9 V through 50 Ohm into 2 pF
 vsig src 0 dc 0.9 ac 1
 rsrc src in 50
-xf   in out ib vdd 0 follower units=6 wc=30 lz=4.5
+xf   in out ib vdd 0 vdd 0 follower_lp
 cl   out 0 2p
 
 .control

@@ -2,7 +2,9 @@ follower distortion and small-step settling
 * ----------------------------------------------------------------------
 * follower_tran.sp -- follower THD at 500 kHz and step settling
 * ----------------------------------------------------------------------
-.include $ROOT/ip/follower.sp
+.include $ROOT/ip/follower_bp.sp
+.include $ROOT/ip/follower_lp.sp
+.include $ROOT/ip/midrail.sp
 
 vsup vdd 0 {vdd}
 
@@ -13,7 +15,7 @@ vsup vdd 0 {vdd}
 vsin src_sin 0 sin(0.9 0.15 500k)
 rsin src_sin in_sin 1k
 isin vdd ib_sin 5u
-xsin in_sin out_sin ib_sin vdd 0 follower units=6 wc=30 lz=4.5
+xsin in_sin out_sin ib_sin vdd 0 vdd 0 follower_lp
 clsin out_sin 0 2p
 
 * ----------------------------------------------------------------------
@@ -23,24 +25,23 @@ clsin out_sin 0 2p
 vstp src_stp 0 pwl(0 0.9 5u 0.9 5.001u 0.92)
 rst5 src_stp in_st5 1k
 ist5 vdd ib_st5 5u
-xst5 in_st5 out_st5 ib_st5 vdd 0 follower units=6 wc=30 lz=4.5
+xst5 in_st5 out_st5 ib_st5 vdd 0 vdd 0 follower_lp
 clst5 out_st5 0 2p
 rst10 src_stp in_st10 1k
 ist10 vdd ib_st10 10u
-xst10 in_st10 out_st10 ib_st10 vdd 0 follower units=8 wc=26 lz=2.75
+xst10 in_st10 out_st10 ib_st10 vdd 0 vdd 0 follower_bp
 clst10 out_st10 0 2p
 
 * ----------------------------------------------------------------------
-* vcm follower sourcing and sinking R1's 9 uA peak
+* vcm follower sourcing and sinking R1's 11 uA peak
 * ----------------------------------------------------------------------
-* The far end of R1 (16.7 kOhm) swings 150 mV peak at f0, as x does.
+* The far end of R1 (14.2 kOhm) swings 150 mV peak at f0, as x does.
 
 vx   x_r1 0 sin(0.9 0.15 1.6meg)
 ivcm vdd ib_vcm 5u
-xvcm mid_vcm buf_vcm ib_vcm vdd 0 follower units=8 wc=26 lz=3.0
+xvcm mid_vcm buf_vcm rc_vcm ib_vcm vdd 0 vdd 0 midrail
 vvcm mid_vcm 0 0.9
-xcv  buf_vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xr1  x_r1 buf_vcm 0 sky130_fd_pr__res_high_po_0p35 l=15.82
+xr1  x_r1 buf_vcm 0 sky130_fd_pr__res_high_po_0p35 l=13.3
 
 .control
 set num_threads=1
@@ -93,7 +94,7 @@ print settle_ns_5u settle_ns_10u overshoot_pct_5u overshoot_pct_10u
 meas tran bufmax max v(buf_vcm) from=10u to=12u
 meas tran bufmin min v(buf_vcm) from=10u to=12u
 meas tran r1max  max v(x_r1) from=10u to=12u
-let r1_peak_ua = (r1max - 0.9) / 16.7e3 * 1e6
+let r1_peak_ua = (r1max - 0.9) / 14.2e3 * 1e6
 let vcm_buf_move_mv = max(bufmax - 0.9, 0.9 - bufmin) * 1000
 print r1_peak_ua vcm_buf_move_mv
 .endc
