@@ -4,7 +4,7 @@
 CONFIG   := signoff/biquad.toml
 CONFIGS  := signoff/biquad.toml signoff/crossing.toml signoff/ddccta.toml
 CROSSING := ss_lowres ff_cold ff_hot_lowv ss_hot ss_hot_lowres
-BLOCKS   := ddccta_dc ddccta_ota ddccta_xloop ddccta_noise bias_dc bias_startup follower_ac follower_tran follower_noise cap_bank_ac
+BLOCKS   := ddccta_dc ddccta_ota ddccta_xloop ddccta_noise bias_dc bias_startup follower_ac follower_tran follower_noise cap_pair_ac
 WHOLE    := trim thd stability startup noise
 RECORDS  := doc/records
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -12,7 +12,7 @@ GDS      := build/layout/ddccta.gds
 comma    := ,
 space    := $(empty) $(empty)
 
-.PHONY: trim test pytest views logic layout layout-plot flow blocks crossing thd-mismatch model-parameters model-records datasheet-plots clean
+.PHONY: trim test pytest views logic layout layout-plot flow blocks crossing thd-mismatch input-range model-parameters model-records datasheet-plots clean
 
 # trim search of the whole circuit at typical
 trim: $(GDS)
@@ -89,6 +89,11 @@ thd-mismatch: $(GDS)
 	  cat build/signoff/biquad.sim.thd/spec/thd/ss_cold_sample_$$sample/post.log 2>/dev/null || echo 'no result'; \
 	done >> $(RECORDS)/thd_mismatch_ss_cold.txt
 	cat $(RECORDS)/thd_mismatch_ss_cold.txt
+
+# largest lp input within 1 % THD at every corner and crossing, by
+# bisection, recorded with the runs that failed
+input-range: $(GDS)
+	python3 benches/input_range.py
 
 # model parameters of every corner and crossing, from sign-off runs of the
 # model and noise benches, written to model/parameters

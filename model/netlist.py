@@ -101,51 +101,87 @@ def mim(params, kit):
 
 
 # ----------------------------------------------------------------------
-# trim bank
+# trim banks
 # ----------------------------------------------------------------------
-def bank(netlist_text, kit):
-    """Fixed capacitance, and per bit its MIM and its bottom-plate load."""
-    table = instances(netlist_text, "cap_bank")
-    fixed = 0.0
-    bits = [{"mim": 0.0, "plate": 0.0} for _ in range(BITS)]
-    for name, (nets, params) in table.items():
+BANKS = (1, 2)
+
+
+def pair(netlist_text, kit):
+    """Per bank of cap_pair (1 on top1, 2 on top2), its fixed capacitance
+    and per bit its MIM and its bottom-plate load."""
+    fixed = {bank: 0.0 for bank in BANKS}
+    bits = {bank: [{"mim": 0.0, "plate": 0.0} for _ in range(BITS)] for bank in BANKS}
+    for name, (nets, params) in instances(netlist_text, "cap_pair").items():
         model = nets[-1] if nets else ""
+        if "cap_mim" in model and nets[:2] == ["vss", "vss"]:
+            continue
         if "cap_mim" in model and nets[1] == "vss":
-            fixed += mim(params, kit)
+            fixed[_top(nets[0], name)] += mim(params, kit)
         elif "cap_mim" in model:
-            bit = _bit(nets[1], name)
-            bits[bit]["mim"] += mim(params, kit)
-        elif name.startswith("c") and nets[1] == "vss" and nets[0] == "top":
-            fixed += value(nets[2])
-        elif name.startswith("c"):
-            bits[_bit(nets[0], name)]["plate"] += value(nets[2])
+            bank, bit = _plate(nets[1], name)
+            if _top(nets[0], name) != bank:
+                raise NetlistError(f"cap_pair: {name} joins {nets[0]} to {nets[1]}")
+            bits[bank][bit]["mim"] += mim(params, kit)
+        elif name.startswith("c") and len(nets) == 3 and nets[1] == "vss" and nets[0].startswith("top"):
+            fixed[_top(nets[0], name)] += value(nets[2])
+        elif name.startswith("c") and len(nets) == 3 and nets[1] == "vss":
+            bank, bit = _plate(nets[0], name)
+            bits[bank][bit]["plate"] += value(nets[2])
         elif "nfet" in model:
-            bits[_bit(nets[0], name)]["plate"] += SWITCH_OFF_PER_UM * value(params["w"])
+            bank, bit = _plate(nets[0], name)
+            if nets[1] != f"b{bit}":
+                raise NetlistError(f"cap_pair: {name} on {nets[0]} is driven by {nets[1]}")
+            bits[bank][bit]["plate"] += SWITCH_OFF_PER_UM * value(params["w"])
         else:
-            raise NetlistError(f"cap_bank: unexpected line {name}")
-    if fixed <= 0 or any(bit["mim"] <= 0 or bit["plate"] <= 0 for bit in bits):
-        raise NetlistError("cap_bank: a bit or the fixed plate is missing")
-    return fixed, bits
+            raise NetlistError(f"cap_pair: unexpected line {name}")
+    for bank in BANKS:
+        if fixed[bank] <= 0 or any(bit["mim"] <= 0 or bit["plate"] <= 0 for bit in bits[bank]):
+            raise NetlistError(f"cap_pair: a bit or the fixed part of bank {bank} is missing")
+    return {bank: (fixed[bank], bits[bank]) for bank in BANKS}
 
 
-def _bit(net, name):
-    match = re.fullmatch(r"plate(\d)", net)
-    if not match or int(match.group(1)) >= BITS:
-        raise NetlistError(f"cap_bank: {name} is on no bit plate ({net})")
+def bank(netlist_text, kit):
+    """The bank that C1 and C2 share; the model holds one for both."""
+    first, second = (pair(netlist_text, kit)[bank] for bank in BANKS)
+    values = [first[0]] + [bit[key] for bit in first[1] for key in ("mim", "plate")]
+    others = [second[0]] + [bit[key] for bit in second[1] for key in ("mim", "plate")]
+    if any(abs(one - other) > 1e-6 * abs(one) for one, other in zip(values, others)):
+        raise NetlistError("cap_pair: the banks of C1 and C2 differ")
+    return first
+
+
+def _top(net, name):
+    match = re.fullmatch(r"top(\d)", net)
+    if not match or int(match.group(1)) not in BANKS:
+        raise NetlistError(f"cap_pair: {name} is on no top plate ({net})")
     return int(match.group(1))
+
+
+def _plate(net, name):
+    match = re.fullmatch(r"plate(\d)_(\d)", net)
+    if not match or int(match.group(1)) not in BANKS or int(match.group(2)) >= BITS:
+        raise NetlistError(f"cap_pair: {name} is on no bit plate ({net})")
+    return int(match.group(1)), int(match.group(2))
 
 
 # ----------------------------------------------------------------------
 # top level
 # ----------------------------------------------------------------------
+# C1 on z and C2 on o, both switched by the buffered code
+PAIR_NETS = ["z", "o"] + [f"code_b{bit}" for bit in range(BITS)] + ["vss", "cap_pair"]
+
+
 def top_capacitors(top_text, kit):
     """Lead MIMs and the estimated wire loads at z and o."""
     table = instances(top_text, "biquad")
     try:
         lead_in, lead_out = table["xclead1"], table["xclead2"]
         wire_z, wire_o = table["cw_z"], table["cw_o"]
+        caps = table["xcaps"]
     except KeyError as missing:
         raise NetlistError(f"biquad: no {missing}") from None
+    if caps[0] != PAIR_NETS:
+        raise NetlistError(f"biquad: xcaps is not on {' '.join(PAIR_NETS)}")
     if lead_in[0][:2] != ["vin", "z"] or lead_out[0][:2] != ["o", "z"]:
         raise NetlistError("biquad: lead MIMs are not vin to z and o to z")
     return {"lead_in": mim(lead_in[1], kit), "lead_out": mim(lead_out[1], kit),
@@ -160,7 +196,7 @@ PORT_EDITS = {
     "xflp": (["o", "lp"], ["olp", "lp"]),
     "xr1": (["x", "vcm_buf"], ["x", "r1m"]),
 }
-PORT_DROPPED = ("xbank1", "xbank2", "xclead1", "xclead2", "cw_z", "cw_o", "cw_vin")
+PORT_DROPPED = ("xcaps", "xclead1", "xclead2", "cw_z", "cw_o", "cw_vin")
 
 
 def port_body(top_text):

@@ -189,11 +189,21 @@ def test_port_log_reading():
 # ----------------------------------------------------------------------
 # netlists
 # ----------------------------------------------------------------------
+PAIR_TOP = """.subckt biquad vin vcm lp bp hp code0 code1 code2 code3 code4 code5 code6 vdd vccd vss
+xclead1 vin z sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xclead2 o z sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcaps z o code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 vss cap_pair $ C1 and C2
+cw_z z vss 40f
+cw_o o vss 40f
+.ends biquad
+"""
+
+
 def test_port_body_follows_the_top_level():
     top = (ROOT / "ip" / "biquad.sp").read_text()
     body = netlist.port_body(top)
     assert any(line.startswith("xcore y1 y2 y3 x x zc oc ") for line in body)
-    assert not any(line.split()[0] in ("xbank1", "xclead1", "cw_z") for line in body)
+    assert not any(line.split()[0] in ("xcaps", "xclead1", "cw_z") for line in body)
     with pytest.raises(netlist.NetlistError):
         netlist.port_body(top.replace("xcore vin z o x x z o", "xcore vin z o x x o z"))
     with pytest.raises(netlist.NetlistError):
@@ -214,16 +224,67 @@ def test_mim_from_kit_header(tmp_path):
         netlist.kit_mim("* no capacitor corner\n")
 
 
-def test_bank_from_the_generated_netlist():
-    text = (ROOT / "ip" / "cap_bank.sp").read_text()
-    fixed, bits = netlist.bank(text, (2e-15, 0.15))
+def test_banks_from_the_generated_netlist():
+    text = (ROOT / "ip" / "cap_pair.sp").read_text()
+    banks = netlist.pair(text, (2e-15, 0.15))
     unit = 2e-15 * (4.14 + 0.15) ** 2
-    assert fixed == pytest.approx(4 * 2e-15 * (22.24 + 0.15) ** 2 + 20e-15)
-    for k, bit in enumerate(bits):
-        assert bit["mim"] == pytest.approx(2 ** k * unit)
-    broken = text.replace("XU6_0 top plate6", "XU6_0 top plate9")
+    assert sorted(banks) == [1, 2]
+    for fixed, bits in banks.values():
+        assert fixed == pytest.approx(4 * 2e-15 * (22.24 + 0.15) ** 2 + 20e-15)
+        for k, bit in enumerate(bits):
+            assert bit["mim"] == pytest.approx(2 ** k * unit)
+            assert bit["plate"] == pytest.approx(2 ** k * (0.966e-15 + 0.475e-15), rel=0.01)
+    assert netlist.bank(text, (2e-15, 0.15)) == banks[1]
+
+
+def test_banks_read_apart():
+    text = (ROOT / "ip" / "cap_pair.sp").read_text()
+    # one unit of C2's bit 6 moved to bit 5, so bank 2 alone changes
+    moved = text.replace("XU00_01 top2     plate2_6", "XU00_01 top2     plate2_5")
+    assert moved != text
+    banks = netlist.pair(moved, (2e-15, 0.15))
+    assert banks[1] == netlist.pair(text, (2e-15, 0.15))[1]
+    assert banks[2][1][6]["mim"] < banks[2][1][5]["mim"] * 2
     with pytest.raises(netlist.NetlistError):
-        netlist.bank(broken, (2e-15, 0.15))
+        netlist.bank(moved, (2e-15, 0.15))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XU00_00 top1     plate1_6", "XU00_00 top1     plate9_6"),
+    ("XU00_00 top1     plate1_6", "XU00_00 top1     plate1_7"),
+    ("XU00_00 top1     plate1_6", "XU00_00 top2     plate1_6"),
+    ("XFL0    top1", "XFL0    top3"),
+    ("XS1_3   plate1_3 b3", "XS1_3   plate1_3 b4"),
+    ("CWT2    top2     vss      20.00f", "CWT2    top2     vss      20.00q"),
+    ("CWB2_4  plate2_4 vss", "RWB2_4  plate2_4 vss"),
+    (".ends cap_pair", ""),
+    (".subckt cap_pair top1", ".subckt cap_bank top1"),
+])
+def test_garbled_pair_fails(old, new):
+    text = (ROOT / "ip" / "cap_pair.sp").read_text()
+    assert old in text
+    with pytest.raises(netlist.NetlistError):
+        netlist.pair(text.replace(old, new, 1), (2e-15, 0.15))
+
+
+def test_missing_bit_fails():
+    text = (ROOT / "ip" / "cap_pair.sp").read_text()
+    kept = [line for line in text.splitlines() if not line.startswith(("XU07_07", "XS1_0", "CWB1_0"))]
+    with pytest.raises(netlist.NetlistError):
+        netlist.pair("\n".join(kept), (2e-15, 0.15))
+
+
+def test_pair_instance_on_z_and_o():
+    top = PAIR_TOP
+    kit = (2e-15, 0.15)
+    found = netlist.top_capacitors(top, kit)
+    assert found["wire_z"] == pytest.approx(40e-15)
+    with pytest.raises(netlist.NetlistError):
+        netlist.top_capacitors(top.replace("xcaps z o", "xcaps o z"), kit)
+    with pytest.raises(netlist.NetlistError):
+        netlist.top_capacitors(top.replace("vss cap_pair", "vss cap_bank"), kit)
+    with pytest.raises(netlist.NetlistError):
+        netlist.top_capacitors(top.replace("xcaps z", "xbank1 z"), kit)
 
 
 # ----------------------------------------------------------------------
