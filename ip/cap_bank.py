@@ -13,13 +13,16 @@ from pathlib import Path
 # ----------------------------------------------------------------------
 C_TARGET = 6.70e-12          # node C at f0 of the typical part, from its trimmed code
 C_OUTSIDE = 0.75e-12         # ddccta output, follower input, lead MIMs and wiring
-RES_HIGH = 1.14
-RES_LOW = 0.85
-MARGIN = 1.05
-LOW_END = 0.74               # C(0) / C_TARGET at typical
-HIGH_END = 1.40              # C(127) / C_TARGET at typical
 STEP_MAX = 0.008
 BITS = 7
+
+# The window comes from the two parts that trim nearest the bank's ends,
+# with the previous bank (unit 4.14 um, fixed 22.24 um) in place: ff_cold
+# reached only 1.5924 MHz at code 0, cap high, and ss_lowres trimmed to code
+# 114 at cap low. Each must land END_CODES from its end of the bank.
+TRIM_LOW = 5.431e-12         # node C at cap high that trims ff_cold
+TRIM_HIGH = 7.898e-12        # node C at cap low that trims ss_lowres
+END_CODES = 5                # codes kept from each end
 
 # ----------------------------------------------------------------------
 # estimated wire loads
@@ -153,10 +156,8 @@ def centre_code(corner_values, design):
 def window_limits():
     """Window rules as (code, cap corner, sense, limit) on the node C."""
     top = 2 ** BITS - 1
-    return [(0, "typical", "<=", LOW_END * C_TARGET),
-            (0, "high", "<=", C_TARGET / (RES_HIGH * MARGIN)),
-            (top, "typical", ">=", HIGH_END * C_TARGET),
-            (top, "low", ">=", MARGIN * C_TARGET / RES_LOW)]
+    return [(END_CODES, "high", "<=", TRIM_LOW),
+            (top - END_CODES, "low", ">=", TRIM_HIGH)]
 
 
 def window_failures(kit, design):
@@ -184,9 +185,7 @@ def size(kit):
         fixed = None
         for side in grid(*FIXED_RANGE):
             trial = {"unit": unit, "fixed": side}
-            low_typical = node_capacitance(0, kit["typical"], trial)
-            low_high = node_capacitance(0, kit["high"], trial)
-            if low_typical > LOW_END * C_TARGET or low_high > C_TARGET / (RES_HIGH * MARGIN):
+            if node_capacitance(END_CODES, kit["high"], trial) > TRIM_LOW:
                 break
             fixed = side
         if fixed is None:
@@ -414,7 +413,7 @@ def render(kit, design, sites, plates):
                                   f"{MIM} w={unit:g} l={unit:g}", "dummy, keeps the centre regular"))
             else:
                 lines.append(line(name, [f"top{bank}", plate_net(bank, bit)],
-                                  f"{MIM} w={unit:g} l={unit:g}", "one unit, reaches C(127) at cap low"))
+                                  f"{MIM} w={unit:g} l={unit:g}", "one unit, window at both ends"))
 
     lines += ["", rule, "* fixed plates, right column", rule]
     lines += fixed_lines("right", plates, fixed)

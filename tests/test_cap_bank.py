@@ -79,14 +79,15 @@ def test_window_holds(kit, design):
 def test_window_catches_small_unit(kit, design):
     half = {"unit": design["unit"] / 2 ** 0.5, "fixed": design["fixed"]}
     failures = cap_bank.window_failures(kit, half)
-    assert any("C(127) at cap low" in failure for failure in failures)
-    assert any("C(127) at typical" in failure for failure in failures)
+    assert any("C(122) at cap low" in failure for failure in failures)
+    assert not any("C(5) at cap high" in failure for failure in failures)
 
 
 def test_window_catches_large_fixed(kit, design):
     large = {"unit": design["unit"], "fixed": design["fixed"] * 1.05}
     failures = cap_bank.window_failures(kit, large)
-    assert any("C(0) at typical" in failure for failure in failures)
+    assert any("C(5) at cap high" in failure for failure in failures)
+    assert not any("C(122) at cap low" in failure for failure in failures)
 
 
 def test_unit_edge_term_spread(kit, design):
@@ -196,7 +197,8 @@ def test_netlist_structure():
     for bank in (1, 2):
         fixed = re.findall(rf"^XF[LR]\d +top{bank} +vss +sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)",
                            text, re.MULTILINE)
-        assert fixed == [("22.24", "22.24")] * 4
+        assert len(fixed) == 4 and len(set(fixed)) == 1 and fixed[0][0] == fixed[0][1]
+        assert 8.0 <= float(fixed[0][0]) <= 30.0
         assert re.search(rf"^CWT{bank} +top{bank} +vss +20.00f", text, re.MULTILINE)
         for bit in range(7):
             switches = re.findall(rf"^XS{bank}_(\d) +plate{bank}_{bit} +b(\d) +vss +vss +sky130_fd_pr__nfet_01v8 "
@@ -208,7 +210,9 @@ def test_netlist_structure():
 
 def test_check_fails_on_an_edited_netlist(tmp_path, monkeypatch):
     edited = tmp_path / "cap_pair.sp"
-    edited.write_text((ROOT / "ip" / "cap_pair.sp").read_text().replace("w=4.14 l=4.14", "w=4.15 l=4.14", 1))
+    original = (ROOT / "ip" / "cap_pair.sp").read_text()
+    edited.write_text(re.sub(r"(?m)^(XU\S+ .* w=)(\S+)", lambda found: found.group(1) + "9.99", original, count=1))
+    assert edited.read_text() != original
     monkeypatch.setattr(cap_bank, "NETLIST", edited)
     assert cap_bank.main(["--check"]) == 1
     monkeypatch.setattr(cap_bank, "NETLIST", tmp_path / "missing.sp")
