@@ -4,8 +4,8 @@
 CONFIG   := signoff/biquad.toml
 CONFIGS  := signoff/biquad.toml signoff/crossing.toml signoff/ddccta.toml
 CROSSING := ss_lowres ff_cold ff_hot_lowv ss_hot ss_hot_lowres
-BLOCKS   := ddccta_dc ddccta_ota ddccta_xloop ddccta_noise bias_dc bias_startup follower_ac follower_tran follower_noise cap_pair_ac
-WHOLE    := trim thd stability startup noise
+BLOCKS   := ddccta_dc ddccta_ota ddccta_xloop ddccta_noise bias_dc bias_startup bias_off follower_ac follower_tran follower_noise midrail_off midrail_wake cap_pair_ac
+WHOLE    := trim thd thd_range stability startup noise off_current wake
 RECORDS  := doc/records
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS      := build/layout/ddccta.gds

@@ -26,73 +26,101 @@ the OTA's gm track res_high_po, so Q depends on resistor ratios alone and
 f0 follows 1 / (R C). Two lead MIMs of 0.4 pF, from vin and from o into z,
 cancel the lag of the X loop at f0 outside that loop.
 
-Two binary MIM banks on C1 and C2 take a 7-bit code. The code is found once
-on the production tester at 27 C and 1.8 V by a successive-approximation
-search in SystemVerilog (trim_search), and is then held over supply and
-temperature. Three two-stage Miller followers drive the ADC, and a fourth
-buffers vcm for the return of R1.
+Two binary MIM banks on C1 and C2, drawn as one common-centroid array,
+take a 7-bit code. The code is found once on the production tester at
+27 C and 1.8 V by a successive-approximation search in SystemVerilog
+(trim_search), and is then held over supply and temperature. Three
+two-stage Miller followers drive the ADC, and a fourth buffers vcm for the
+return of R1. An en pin turns every analog block off and leaves the
+outputs high impedance, while the code is held on vccd.
 
 The block diagram is shown below.
 
 ::
 
-    vin ──► y1 ┌──────────────── ddccta ─────────────────┐
-               │ y2 ◄─ z ─┬─ C1 bank ── follower ──► bp   │  (bp follower at twice the bias)
-               │ y3 ◄─ o ─┼─ C2 bank ── follower ──► lp   │
-               │       x ─┼─ R1 ── vcm_buf                │
-               │          └──────── follower ──► hp       │
-               │ ref ◄── vcm_rc (8 kHz RC from vcm)       │
-               └──────────────────────────────────────────┘
-    vcm ──► follower ──► vcm_buf (return of R1 only)
-    bias (beta multiplier, start-up) ──► every block
-    trim_search ──► code[6:0] ──► kit buffers on vccd ──► C1 bank, C2 bank
+    en ──► bias (level buffer on vdd, keeper) ──► on, off and bias currents to every leaf
+    vin ──► y1 ┌──────────── ddccta (R1, lead MIMs, hp feed inside) ───────────┐
+               │ y2 ◄─ z ─┬─ C1 ┐                                               │
+               │ y3 ◄─ o ─┼─ C2 ┘ cap_pair (both banks, one array)              │
+               │       x ─ R1 ─► r1_return ─ vcm_buf    z ─► follower_bp ─► bp  │
+               │       x ─ 30 kOhm ─► hp_feed ─► follower_hp ─► hp              │
+               │                                       o ─► follower_lp ─► lp  │
+               │ ref ◄── vcm_rc                                                 │
+               └────────────────────────────────────────────────────────────────┘
+    vcm ──► midrail: vcm follower ─► vcm_buf, 2 MOhm and 10 pF (pass gate in power-down) ─► vcm_rc
+    trim_search ──► code[6:0] ──► kit buffers on vccd ──► cap_pair
 
-The DDCCTA is drawn in Magic from the PDK's device generators. The bias,
-banks and followers are schematics with junction areas and estimated wire
-loads, and the code buffers are the PDK's standard cells.
+Every block is a leaf of its own: ddccta, cap_pair, follower_bp,
+follower_lp, follower_hp, midrail and bias. The DDCCTA is drawn in Magic
+from the PDK's device generators. The other leaves are schematics with
+junction areas and estimated wire loads, and the code buffers and the
+level buffer are the PDK's standard cells.
 
 2. Pins
 =======
 
-The pins of the biquad (ip/biquad.sp) are listed in the following table.
+The pins of the biquad (ip/biquad.sp) are listed in the following table,
+with the voltage range over which each is specified.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 74
+   :widths: 12 10 16 62
 
    * - pin
      - direction
+     - range (V)
      - function
    * - vin
      - input
-     - filter input, drives y1 of the DDCCTA
+     - 0.65 to 1.15
+     - filter input, drives y1 of the DDCCTA. 0.9 V +/-0.25 V is the input
+       range of Section 4.4, and 150 mV peak is the specification's THD
+       level.
    * - vcm
      - input
+     - 0.9
      - mid-rail reference. The vcm follower buffers it into vcm_buf, which
        returns R1 only, and an 8 kHz res_high_po and MIM filter takes it to
-       the OTA's reference.
+       the OTA's reference. It must be settled before en rises.
    * - lp
      - output
-     - lowpass output, inverting about vcm, from o through its follower
+     - 0.65 to 1.15
+     - lowpass output, inverting about vcm, from o through its follower;
+       high impedance while en is low
    * - bp
      - output
-     - bandpass output, from z through a follower at twice the bias
+     - 0.65 to 1.15
+     - bandpass output, from z through a follower at twice the bias; high
+       impedance while en is low
    * - hp
      - output
-     - highpass output, from x through 30 kOhm and its follower
+     - 0.65 to 1.15
+     - highpass output, from x through 30 kOhm and its follower; high
+       impedance while en is low
+   * - en
+     - input
+     - 0 to vccd
+     - enable on vccd levels, 1 = on. Two kit inverters on vdd take it to
+       vdd levels. A keeper inside the macro holds it low while the filter
+       is off, so that a vccd that is down means power-down.
    * - code[6:0]
      - input
+     - 0 to vccd
      - trim code on vccd levels (code0 is the LSB). Each bit drives a
        non-inverting kit buffer (sky130_fd_sc_hd__buf_1), and a bit of 1
-       switches its MIM into both banks.
+       switches its MIM into both banks. The code is held while en is low.
    * - vdd
      - supply
+     - 1.62 to 1.98
      - analog supply
    * - vccd
      - supply
-     - supply of the code buffers
+     - 0, or 1.62 to 1.98
+     - supply of the code buffers and of en's driver. It may be down while
+       vdd is up; the filter is then off.
    * - vss
      - ground
+     - 0
      - ground of every block, and the only net of the DDCCTA that taps the
        substrate
 
@@ -110,7 +138,7 @@ The IP is specified over the conditions in the following table.
      - typ
      - max
      - unit
-   * - supply, vdd and vccd
+   * - supply, vdd and vccd (vccd may also be 0 with en low)
      - 1.62
      - 1.8
      - 1.98
@@ -148,13 +176,14 @@ The trim is made at 27 C and 1.8 V on every part.
 
 The figures of this section come from one run each of ``signoff run
 signoff/biquad.toml`` (corners) and ``signoff run signoff/crossing.toml``
-(crossings) on 24 December 2026. In both, the DDCCTA is simulated from its
-Magic extraction and the bias, banks, followers and code buffers from their
-schematics. signoff labels these runs "on the schematic", because not every
-block is drawn. Only a run whose last line reads SIGNOFF PASS is signed
-off; both configurations end SIGNOFF OPEN, with the rows that miss (lp
-offset, and the noise aim at ss_hot) in signoff/pending. The limits are the
-specification's, except for rows marked "project", which are the
+(crossings) on 25 December 2026. In both, the DDCCTA is simulated from its
+Magic extraction and the bias, cap_pair, followers, midrail and code
+buffers from their schematics. signoff labels these runs "on the
+schematic", because not every block is drawn. Only a run whose last line
+reads SIGNOFF PASS is signed off; both configurations end SIGNOFF OPEN,
+with the rows that miss (the 250 mV THD row at ss_cold, ff_cold and
+ss_hot_lowres, and the noise aim at ss_hot) in signoff/pending. The limits
+are the specification's, except for rows marked "project", which are the
 project's own figures as an ADC front end. At each corner the code is found
 at 27 C and 1.8 V and then held at the corner's supply and temperature. The
 nominal part runs the tester's transient search with trim_search in
@@ -181,33 +210,39 @@ low). Their figures are given in the following table.
      - status
    * - trimmed code
      -
-     - 44
-     - 7
-     - 102
+     - 49
+     - 12
+     - 108
      -
+   * - codes from the nearer end of the bank, project
+     - 5 min
+     - 49
+     - 12
+     - 19
+     - met
    * - codes between the transient and .ac searches, project
      - 1 max
      - 0
      - 0
-     - 0
+     - 1
      - met
    * - f0 at the trim condition (MHz)
      - 1.576 to 1.624
      - 1.5944
-     - 1.6124
-     - 1.5846
+     - 1.6060
+     - 1.5837
      - met
    * - f0 at the corner, code held (MHz)
      - 1.52 to 1.68
      - 1.5944
-     - 1.6492
-     - 1.5405
+     - 1.6425
+     - 1.5397
      - met
    * - f0 over 8 fixed-seed mismatch samples, code held (MHz)
      - 1.52 to 1.68
-     - 1.5893 to 1.6054
-     - 1.6346 to 1.6650
-     - 1.5377 to 1.5470
+     - 1.5883 to 1.6019
+     - 1.6376 to 1.6525
+     - 1.5352 to 1.5398
      - met
    * - Q at the corner
      - 0.85 to 1.15
@@ -217,58 +252,64 @@ low). Their figures are given in the following table.
      - met
    * - Q over 8 fixed-seed mismatch samples
      - 0.85 to 1.15
-     - 0.982 to 1.012
-     - 0.990 to 1.034
-     - 0.974 to 1.003
+     - 0.979 to 1.006
+     - 0.999 to 1.033
+     - 0.971 to 0.998
      - met
    * - f0 spread from 1.62 to 1.98 V, code held (%), project
      - 0.6 max
      - 0.188
-     - 0.094
-     - 0.240
+     - 0.097
+     - 0.239
      - met
    * - lp noise, 1 kHz to 2 MHz (uVrms)
      - 150 max
-     - 123.1
-     - 113.2
-     - 128.0
+     - 123.2
+     - 113.3
+     - 127.9
      - met
    * - lp noise, project aim (uVrms)
      - 135 max
-     - 123.1
-     - 113.2
-     - 128.0
+     - 123.2
+     - 113.3
+     - 127.9
      - met
    * - lp noise at tt, stretch goal (uVrms)
      - 80 max
-     - 123.1
+     - 123.2
      -
      -
      - missed
    * - lp THD, 150 mV peak at 500 kHz (%)
      - 1.0 max
      - 0.414
-     - 0.586
-     - 0.282
+     - 0.587
+     - 0.284
      - met
+   * - lp THD, 250 mV peak at 500 kHz (%), project
+     - 1.0 max
+     - 0.622
+     - 1.084
+     - 0.372
+     - missed at ss_cold, pending
    * - rejection from vdd to lp at 100 kHz (dB), project
      - 40 min
-     - 58.1
-     - 57.1
-     - 57.7
+     - 55.8
+     - 55.3
+     - 55.1
      - met
    * - rejection from vdd to lp at 1.6 MHz (dB), project
      - 30 min
-     - 35.3
-     - 33.6
-     - 36.7
+     - 34.4
+     - 32.8
+     - 35.8
      - met
    * - lp offset, vin at 0.9 V, 8 fixed-seed mismatch samples (mV), project
      - -10 to 10
-     - -5.5 to 13.4
-     - -6.3 to 12.6
-     - -4.6 to 14.2
-     - missed, pending
+     - -5.5 to 5.0
+     - -5.1 to 6.1
+     - -5.8 to 4.0
+     - met
    * - smallest Vds - Vdsat on the gm path at 1.62 V, -40 and 85 C (mV), project
      - 50 min
      - 57.3
@@ -277,21 +318,39 @@ low). Their figures are given in the following table.
      - met
    * - worst follower phase margin (deg)
      - 55 min
-     - 70.3
-     - 69.6
-     - 66.8
+     - 70.2
+     - 69.4
+     - 66.7
      - met
    * - X-loop phase margin in place (deg)
      - 55 min
-     - 67.4
-     - 65.3
-     - 66.5
+     - 67.2
+     - 65.1
+     - 66.3
      - met
-   * - bias settling after a 1 us or 100 us supply ramp (us)
+   * - bias settling after a 1 us or 100 us supply ramp, en high (us)
      - 20 max
      - 0.95
      - 1.23
-     - 0.76
+     - 0.69
+     - met
+   * - current from vdd and vccd with en low (uA), project
+     - 1 max at tt, 10 max
+     - 0.0014
+     - 0.0004
+     - 0.0079
+     - met
+   * - current with en low, vdd 1.98 V, vccd 0 or 1.62 V (uA), project
+     - 10 max
+     - 0.0020
+     - 0.0007
+     - 0.0077
+     - met
+   * - wake, en rising to lp within 1 mV (us), project
+     - 10 max
+     - 1.78
+     - 2.44
+     - 1.44
      - met
    * - idle power from both supplies (mW)
      - 1.2 max
@@ -301,14 +360,16 @@ low). Their figures are given in the following table.
      - met
 
 Noise is integrated by ``.noise`` over the lp output. The stretch goal of
-80 uVrms is missed at 123.1 uVrms and gates nothing. The noise groups and
+80 uVrms is missed at 123.2 uVrms and gates nothing. The noise groups and
 the hand budgets are recorded in tekra-biquad design notes, Sections 2.10
 and 8.5. Power and the stretch goal are specified at tt only. The
 project's aim for f0 under mismatch is within +/-4% of 1.6 MHz at every
-sample; it is missed at ss_cold by one sample at 1.6650 MHz (+4.06%).
-Rejection is read at lp with 1 V of AC on vdd, vin and vcm held. The
-offset is lp minus vin with vin at 0.9 V DC; its sigma and the devices
-that set it are in tekra-biquad design notes, Section 8.6.
+sample; it is missed at ff_hot by two samples, down to 1.5352 MHz
+(-4.05%). Rejection is read at lp with 1 V of AC on vdd, vin and vcm held.
+The offset is lp minus vin with vin at 0.9 V DC. Its sigma is about 6 mV
+(tekra-biquad design notes, Sections 8.6 and 9.2), so the row is met by
+these samples and not with margin. The 250 mV THD row is the input range
+of Section 4.4.
 
 THD at ss_cold over 8 fixed-seed mismatch samples (``make thd-mismatch``,
 DDCCTA extracted, the other blocks on the schematic) was 0.50 to 0.64% on
@@ -338,100 +399,116 @@ Their figures are given in the following table.
      - status
    * - trimmed code
      -
-     - 115
-     - 0
-     - 102
-     - 7
-     - 115
+     - 122
+     - 5
+     - 108
+     - 12
+     - 122
      -
+   * - codes from the nearer end of the bank, project
+     - 5 min
+     - 5
+     - 5
+     - 19
+     - 12
+     - 5
+     - met
    * - codes between the transient and .ac searches, project
      - 1 max
+     - 0
+     - 0
      - 1
      - 0
      - 0
-     - 0
-     - 1
      - met
    * - f0 at the trim condition (MHz)
      - 1.576 to 1.624
-     - 1.5904
-     - 1.6078
-     - 1.5846
-     - 1.6124
-     - 1.5904
+     - 1.5849
+     - 1.5999
+     - 1.5838
+     - 1.6060
+     - 1.5849
      - met
    * - f0 at the crossing, code held (MHz)
      - 1.52 to 1.68
-     - 1.6210
-     - 1.6463
-     - 1.5368
-     - 1.5637
-     - 1.5417
+     - 1.6153
+     - 1.6381
+     - 1.5361
+     - 1.5575
+     - 1.5364
      - met
    * - f0 over 8 fixed-seed mismatch samples (MHz)
      - 1.52 to 1.68
-     - 1.6120 to 1.6245
-     - 1.6115 to 1.6537
-     - 1.5339 to 1.5433
-     - 1.5546 to 1.5710
-     - 1.5335 to 1.5438
+     - 1.6089 to 1.6195
+     - 1.6328 to 1.6545
+     - 1.5316 to 1.5370
+     - 1.5538 to 1.5677
+     - 1.5324 to 1.5393
      - met
    * - Q at the crossing
      - 0.85 to 1.15
      - 0.963
-     - 1.017
+     - 1.016
      - 0.984
-     - 1.006
+     - 1.005
      - 0.969
      - met
    * - f0 spread from 1.62 to 1.98 V (%), project
      - 0.6 max
-     - 0.357
-     - 0.141
-     - 0.240
-     - 0.077
+     - 0.358
+     - 0.145
+     - 0.239
+     - 0.078
      - 0.276
      - met
    * - lp noise, 1 kHz to 2 MHz (uVrms)
      - 150 max
      - 97.3
-     - 116.7
-     - 127.2
+     - 116.6
+     - 127.1
      - 144.9
-     - 124.3
+     - 124.4
      - met
    * - lp noise, project aim (uVrms)
      - 135 max
      - 97.3
-     - 116.7
-     - 127.2
+     - 116.6
+     - 127.1
      - 144.9
-     - 124.3
+     - 124.4
      - missed at ss_hot, pending
+   * - lp THD, 250 mV peak at 500 kHz (%), project
+     - 1.0 max
+     - 0.510
+     - 1.368
+     - 0.342
+     - 0.331
+     - 1.102
+     - missed at ff_cold and ss_hot_lowres, pending
    * - rejection from vdd to lp at 100 kHz (dB), project
      - 40 min
-     - 57.7
-     - 58.2
-     - 58.3
-     - 57.8
-     - 60.8
+     - 55.3
+     - 56.1
+     - 55.7
+     - 56.1
+     - 58.4
      - met
    * - rejection from vdd to lp at 1.6 MHz (dB), project
      - 30 min
-     - 36.4
-     - 33.8
-     - 36.3
-     - 34.0
-     - 37.2
+     - 35.5
+     - 32.9
+     - 35.4
+     - 33.2
+     - 36.2
      - met
    * - lp offset, 8 fixed-seed mismatch samples (mV), project
      - -10 to 10
-     - -5.9 to 12.6
-     - -5.9 to 13.0
-     - -5.2 to 13.9
-     - -5.6 to 14.1
-     - -5.0 to 14.1
-     - missed, pending
+     - -5.1 to 5.8
+     - -5.2 to 5.6
+     - -5.8 to 4.7
+     - -5.7 to 5.0
+     - -5.7 to 4.6
+     - met
    * - smallest Vds - Vdsat on the gm path (mV), project
      - 50 min
      - 53.8
@@ -442,27 +519,110 @@ Their figures are given in the following table.
      - met
    * - worst follower phase margin (deg)
      - 55 min
-     - 60.3
-     - 74.1
-     - 67.2
-     - 72.7
+     - 60.2
+     - 73.9
+     - 67.1
+     - 72.6
      - 64.8
      - met
    * - X-loop phase margin in place (deg)
      - 55 min
-     - 58.6
-     - 71.3
-     - 63.5
-     - 69.7
-     - 63.0
+     - 58.5
+     - 71.0
+     - 63.3
+     - 69.4
+     - 62.8
+     - met
+   * - current from vdd and vccd with en low (uA), project
+     - 10 max
+     - 0.0004
+     - 0.0008
+     - 0.0069
+     - 0.0041
+     - 0.0041
+     - met
+   * - current with en low, vdd 1.98 V, vccd 0 or 1.62 V (uA), project
+     - 10 max
+     - 0.0007
+     - 0.0008
+     - 0.0077
+     - 0.0050
+     - 0.0049
+     - met
+   * - wake, en rising to lp within 1 mV (us), project
+     - 10 max
+     - 1.64
+     - 2.07
+     - 1.54
+     - 2.30
+     - 1.59
      - met
 
 The project's aim for f0 under mismatch, +/-4%, is missed at ff_hot_lowv
-by one sample at 1.5339 MHz (-4.13%) and at ss_hot_lowres by one sample at
-1.5335 MHz (-4.16%). THD, start-up and power are not rows
-of the crossing configuration. The block and whole-filter benches were run
+by seven samples, down to 1.5316 MHz (-4.28%), and at ss_hot_lowres by five,
+down to 1.5324 MHz (-4.23%). The 150 mV THD row, start-up and power are
+not rows of the crossing configuration. The block and whole-filter benches were run
 once at the crossings on the schematic by ``make crossing``, and their
 output is recorded in doc/records/crossing.txt.
+
+4.3 Power-down
+--------------
+
+With en low every analog leaf is off and draws only leakage. The bias's
+pfet gates go to vdd and its nfet gates to vss, its start-up is opened in
+series and its internal node clamped, every follower's output stage is
+off so that lp, bp and hp are high impedance, and the vcm follower is off.
+A pass gate across the 2 MOhm of the reference filter closes, so that
+vcm_rc follows the vcm pin and a wake does not wait for the filter's
+20 us time constant. trim_search and the code buffers stay on vccd and
+hold the code. A keeper on en, on only while the filter is off, draws
+nothing while en is driven high and holds en low when vccd is down.
+
+The power-down figures of the runs of Section 4 are given in the
+following table. The current is taken after a 1 us supply ramp with en
+low, averaged from 40 to 50 us, from vdd and vccd together (the bench
+prints each supply and the voltage on en). The split-supply case holds vdd
+at 1.98 V with vccd at 0 V or 1.62 V, at every corner and crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 20 20
+
+   * - figure
+     - limit
+     - worst corner
+     - range over all eight
+   * - current with en low at tt (uA)
+     - 1 max
+     - 0.0014 (tt)
+     -
+   * - current with en low (uA)
+     - 10 max
+     - 0.0079 (ff_hot)
+     - 0.0004 to 0.0079
+   * - current with en low, vdd 1.98 V, vccd 0 or 1.62 V (uA)
+     - 10 max
+     - 0.0077 (ff_hot)
+     - 0.0007 to 0.0077
+   * - en with vccd at 0 V (mV)
+     -
+     - 0.0006
+     -
+   * - wake, en rising 5 us after the ramp to lp within 1 mV, vin at 1.0 V (us)
+     - 10 max
+     - 2.44 (ss_cold)
+     - 1.44 to 2.44
+   * - power-on with en high, vdd at 90% to lp within 1 mV (us)
+     -
+     - 171 (ff_cold)
+     - 69 to 171
+
+A power-on with en already high waits for vcm_rc to charge through the
+2 MOhm, so en should be held low until vdd and vcm have settled; the wake
+then takes under 2.5 us. The off-current budget by branch is in tekra-biquad
+design notes, Section 9.1. The planted fault that leaves the start-up
+active in power-down raises the off current to 1.5 to 3.6 mA (2.97 mA at tt) and is
+caught by the off-current row.
 
 5. Trim procedure
 =================

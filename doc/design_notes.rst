@@ -981,3 +981,243 @@ At 52 nA/um one such pfet of a few micrometres would take the whole tt
 margin at hot corners. The start-up's series switch (xmpsd) is therefore
 drawn at l = 0.5, and every pfet that is off in power-down is 0.5 um long
 or more.
+
+9.2 Leaves against the landed design
+------------------------------------
+
+Every leaf was first checked alone against the block it came from. The
+followers keep their phase margins within 0.1 deg, their lag at 1.6 MHz,
+THD, noise and step response (block benches at tt, ss_cold and ff_hot,
+schematic); the switches add under 1 fF at a2 and vpb. Each bank of
+cap_pair held exactly the previous bank's devices and loads before the
+bank window of 9.3 was changed. The drawn ddccta with R1, the two lead
+MIMs and the hp feed inside passes DRC and LVS (82 devices), and its
+X-loop margin rose from 69.5 to 70.3 deg at tt (extracted), because the
+hand estimate of 50 fF for the wiring at x gave way to the extraction.
+
+The whole filter before the recut (sign-off runs of 24 December 2026) and
+after it (sign-off runs of 25 December 2026), both with the DDCCTA
+extracted and the other blocks on the schematic, is compared in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt before / after
+     - ss_cold before / after
+     - ff_hot before / after
+   * - trimmed code
+     - 44 / 49
+     - 7 / 12
+     - 102 / 108
+   * - f0 at the trim condition (MHz)
+     - 1.5944 / 1.5944
+     - 1.6124 / 1.6060
+     - 1.5846 / 1.5837
+   * - f0 at the corner, code held (MHz)
+     - 1.5944 / 1.5944
+     - 1.6492 / 1.6425
+     - 1.5405 / 1.5397
+   * - Q at the corner
+     - 0.990 / 0.990
+     - 1.008 / 1.008
+     - 0.983 / 0.983
+   * - f0 spread, 1.62 to 1.98 V (%)
+     - 0.188 / 0.188
+     - 0.094 / 0.097
+     - 0.240 / 0.239
+   * - lp noise (uVrms)
+     - 123.1 / 123.2
+     - 113.2 / 113.3
+     - 128.0 / 127.9
+   * - lp THD, 150 mV (%)
+     - 0.414 / 0.414
+     - 0.586 / 0.587
+     - 0.282 / 0.284
+   * - supply rejection, 100 kHz (dB)
+     - 58.1 / 55.8
+     - 57.1 / 55.3
+     - 57.7 / 55.1
+   * - supply rejection, 1.6 MHz (dB)
+     - 35.3 / 34.4
+     - 33.6 / 32.8
+     - 36.7 / 35.8
+   * - gm-path margin (mV)
+     - 57.3 / 57.3
+     - 58.8 / 58.8
+     - 55.3 / 55.3
+   * - follower phase margin (deg)
+     - 70.3 / 70.2
+     - 69.6 / 69.4
+     - 66.8 / 66.7
+   * - X-loop phase margin (deg)
+     - 67.4 / 67.2
+     - 65.3 / 65.1
+     - 66.5 / 66.3
+   * - bias settling (us)
+     - 0.95 / 0.95
+     - 1.23 / 1.23
+     - 0.76 / 0.69
+   * - power at tt (mW)
+     - 1.138 / 1.138
+     -
+     -
+
+The codes moved up by five or six because the bank's fixed plates shrank
+(9.3), and f0 after trim moved by less than one step. With the window of
+9.3 left out, the recut alone moved the tt code from 44 to 42 (trim run at
+tt, extracted), from the extracted wiring of the lead MIMs (18.6 fF from
+y1 to z and 30.5 fF from o to z) that the top level did not carry before.
+Supply rejection lost 1 to 3 dB at lp. The pass gate of midrail couples
+vdd into vcm_rc through the overlap of its pfet gate, which is held at vdd
+by the level buffer while the filter runs (about -67 dB, block bench); the
+rows keep 15 dB (100 kHz) and 2.8 dB (1.6 MHz) of margin.
+
+The offset rows are met in both configurations (-5.8 to +6.1 mV over all
+64 samples), where 16 of 64 were outside +/-10 mV before. This is not a
+design change. The kit draws each device's mismatch in netlist order, so
+the recut gave every sample new draws, and the same eight seeds on the
+schematic give -5.1 to +10.0 mV at tt on the new netlist against -4.2 to
++6.7 mV on the old one (offset bench, tt, 8 samples, schematic). The
+offset probe (benches/blocks/offset_shares.py, tt, schematic) predicts a
+sigma of 5.96 mV at lp on the new netlist, as in 8.6, so about one sample
+in ten would still fall outside the row.
+
+9.3 Bank ends
+-------------
+
+The bank of the landed design trimmed ff_cold to code 0, where f0 reached
+only 1.5924 MHz, and ss_lowres to code 114. The window of ip/cap_bank.py
+was set by resistor and margin factors at code 0 and code 127, which
+missed both real ends. It now sizes the bank from those two parts: the
+node capacitance that trims ff_cold (5.431 pF at cap high) must be reached
+by code END_CODES, and the one that trims ss_lowres (7.898 pF at cap low)
+must be reached by code 127 - END_CODES, with the largest step still
+under 0.8%. The following widths of the margin were tried against the
+generator's model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - END_CODES
+     - result
+   * - 8
+     - no unit meets both ends under a 0.8% step (a 4.25 um unit gives a
+       0.86% step at cap high)
+   * - 7
+     - the same, 0.83% at the smallest unit that reaches code 120
+   * - 6
+     - the same, 0.81% at the smallest unit that reaches code 121
+   * - 5
+     - unit 4.11 um, fixed plates 21.66 um, largest step 0.78%
+
+With END_CODES = 5 the trim bench put ff_cold at code 5 and ss_lowres and
+ss_hot_lowres at code 122, exactly five codes from each end (crossing
+sign-off run, 25 December 2026, extracted core), so the row bank_ends is
+met with no code to spare. A wider margin needs an eighth bit or a larger
+step, and was not taken.
+
+9.4 Input range at 250 mV: three passes
+---------------------------------------
+
+lp THD for 250 mV peak at 500 kHz misses 1% at ss_cold (1.084%), ff_cold
+(1.368%) and ss_hot_lowres (1.102%) (sign-off runs, extracted core). A
+probe of the internal nodes at ff_cold (thd deck with extra probes,
+schematic) gave a second harmonic of 3.4 mV at o, 2.4 mV at z and 1.5 mV
+at x against a third harmonic under 0.2 mV, so the error is even order.
+It grows when vin's DC level leaves vcm in either direction (1.59% at
+0.85 V and 1.74% at 0.95 V), so it comes from the two DDCC pairs working
+at different operating points, as in 2.17. Each pass below was run on the
+schematic against the unchanged design (ff_cold 1.378%, ss_cold 1.065%,
+ss_hot_lowres 1.122%, noise at ss_hot 144.2 uVrms, power at tt
+1.137 mW):
+
+1. Pair degeneration 25% higher (xra and xrb from l = 22.2 to 27.8):
+   ff_cold 1.027%, ss_cold 0.597%, but lp noise at ss_hot 154.6 uVrms,
+   over the specification's 150.
+2. Pair degeneration 12% higher (l = 24.9): ff_cold 1.188%, ss_cold
+   0.803%, ss_hot_lowres 1.549%, noise at ss_hot 149.1 uVrms.
+3. Pair tails and DDCC fold sources 15% wider at the same degeneration
+   (full scale 15% higher): ff_cold 1.126%, ss_cold 0.688%, ss_hot_lowres
+   2.037%, power at tt 1.199 mW.
+
+None meets 1% at ff_cold, and the passes that widen the pairs' full scale
+make ss_hot_lowres worse, so a second mechanism sets the figure there,
+which was not isolated. More full scale costs either the noise row at
+ss_hot or the power row at tt. The row stands in signoff/pending with the
+figures of the design as committed, and `make input-range` records the
+largest amplitude for 1% at every corner.
+
+9.5 Pass gate of the reference filter
+-------------------------------------
+
+The transmission gate across the 2 MOhm was first too weak at mid-rail:
+at ss_cold and 1.62 V both devices sit near their threshold with body
+effect, about 1.1 MOhm per um of width, and vcm_rc took 1.2 us to follow a
+step. The devices were widened and the pfet's n-well tied to vcm, which
+removes its body effect; vcm_rc now settles to 1 mV in 13 to 311 ns over
+the eight corners (midrail_wake block bench). A matched 60/60 gate
+injected -1.1 to -3.3 mV when it opened, because the nfet releases about
+three times the pfet's charge per um, so the gate is 30 um nfet and 60 um
+pfet (-0.46 to +1.05 mV). With the n-well on vdd the well junction
+coupled vdd into vcm_rc at -47 dB, which the well on vcm cuts to -67 dB.
+The well on vcm needs its own n-well in the layout, and it would
+forward-bias only if vcm_rc rose 0.5 V above vcm.
+
+The off-state block bench first read microamps at -40 C: with gmin at
+1 fS the operating point fell back to a transient and kept false currents.
+Every node of that bench now has a 100 TOhm shunt, and the bench stops on
+a negative supply current.
+
+9.6 Wake and power-on
+---------------------
+
+On a wake the followers' pull-ups turn on as vpb leaves vdd, before a2
+recovers, so vcm_buf rises to about 1.37 V and the outputs to about 1.49 V
+for a few hundred ns (midrail_wake block bench, ideal bias). On the whole
+filter, from en crossing half its level to lp within 1 mV, the wake takes
+1.4 to 2.4 us at every corner and crossing (sign-off runs), against the
+project's 10 us. A power-on with en already high settles in 70 to 171 us,
+set by vcm_rc charging through 2 MOhm (wake bench, second run), so en
+should be held low until vdd and vcm have settled.
+
+9.7 Drawing the ddccta leaf
+---------------------------
+
+With the lead MIMs at the left end of the MIM row, the z and o tracks ran
+side by side for about 80 um and the extraction put 36.5 fF from o to z.
+The MIMs moved to the right end, which gives 30.5 fF. R1 in the bottom
+row first pulled x's first track, and its label, into the bottom channel
+about 225 um from xs; x is now labelled on its track nearest xs (about
+96 um), and the top level's 10 fF covers the tie. In the block benches the
+MIMs inside the cell first entered the OTA's lag figure and the X loop's
+core lag, so the OTA bench subtracts a copy of the o-to-z MIM's current,
+and the core-lag step holds z and o at AC ground.
+
+9.8 Model with R1 and the leads in the core
+-------------------------------------------
+
+The model's port deck forces z and o and reads the core's currents, so
+with the lead MIMs inside the core those currents held the leads that the
+model also adds from the netlist, and c_z, c_o and c_x were read wrong.
+model/blocks.py now takes the leads' known currents (their schematic
+values) out of the port values before the fit, and the extracted
+wiring in parallel with the leads stays in the fitted capacitances. R1's
+noise is now part of the core's noise current at z, so the model no
+longer adds it as a term of its own. The model's f0 error at the found
+code is 0.001 to 0.029% at tt, ss_cold and ff_hot (biquad sign-off run,
+25 December 2026).
+
+9.9 Keeper on en
+----------------
+
+A resistor to vss as en's pull-down would have to draw well under 1 uA
+with en high: at 2 MOhm it still draws 0.9 uA and is 2 mm of
+res_high_po_0p35. en is therefore held by a keeper, an nfet (w = 0.42,
+l = 8) from en to vss with its gate on off. It conducts only while the
+filter is off and draws nothing while en is driven high. With vdd rising
+and vccd at 0 V, en starts at 0 V and the unpowered driver's output
+junctions keep it near 0 V, so off rises with vdd and the keeper holds en
+low. The driver must overcome the keeper's few microamps when it raises
+en, which a kit buffer does within nanoseconds.

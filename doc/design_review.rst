@@ -298,11 +298,12 @@ named.
 3. Third round
 ==============
 
-R19 to R22 belong to the power-down mode and to the bank array, which
-are not built yet; they are answered when those are. R23 to R27 are
-answered by the margins work (design notes, section 8). Figures are from
-the sign-off runs of 24 December 2026 (extracted DDCCTA, other blocks on
-the schematic) unless a row says otherwise.
+R19 to R22 are answered by the power-down mode and the bank array
+(design notes, section 9), with figures from the sign-off runs of
+25 December 2026. R23 to R27 are answered by the margins work (design
+notes, section 8), with figures from the sign-off runs of 24 December
+2026. All are on the extracted DDCCTA with the other blocks on the
+schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -317,27 +318,53 @@ the schematic) unless a row says otherwise.
      - The start-up pull-up conducts with its gate pulled to vss in
        power-down.
      - fatal to off_ua
-     - Not built yet: the power-down mode does not exist in this design.
-     - none yet
+     - A pfet in series with the source of mps1 opens on off, and an nfet
+       on off clamps st to vss. The series pfet is 0.5 um long, because a
+       minimum-length pfet leaks about 52 nA/um at ff and 85 C. Off
+       current 0.0004 to 0.0079 uA over the eight corners and crossings
+       (1.4 nA at tt).
+     - rows off_ua, off_ua_typical and off_ua_split; the planted fault
+       that keeps the start-up active in power-down is caught by off_ua
+       (1.5 to 3.6 mA); the startup row with en high from power-on
+       (0.69 to 1.23 us)
    * - R20
      - The reference filter starts uncharged after power-on, so the first
        wake takes about 170 us.
      - fatal to wake_us
-     - Not built yet: the power-down mode does not exist in this design.
-     - none yet
+     - A transmission gate of kit devices (30 um nfet, 60 um pfet with its
+       n-well on vcm) across the 2 MOhm, closed while en is low. Wake
+       from the supply ramp with en raised 5 us later: 1.44 to 2.44 us to
+       lp within 1 mV. A power-on with en already high settles in 69 to
+       171 us, which the datasheet states, with the advice to hold en low
+       until vdd and vcm have settled.
+     - row wake_us, and the power-on figure of the wake bench; vcm_rc
+       settling and the gate's injection in benches/blocks/midrail_wake.sp
    * - R21
      - Splitting the fixed plates of the banks to unit size widens their
        corner spread and eats the trim range.
      - serious
-     - Not built yet: the banks are not yet one array. Trimmed codes
-       today span 0 (ff_cold) to 115 (ss_lowres, ss_hot_lowres), so five
-       codes from the bank's ends are missed at ff_cold.
-     - trim bench at every corner and crossing
+     - cap_pair keeps four whole fixed plates a bank, a quarter of the
+       fixed part each, in two columns common-centroid with the other
+       bank's, and interleaves the units on a checkerboard. Its window is
+       sized from the two parts that trim nearest the ends, so ff_cold
+       trims to code 5 and ss_lowres and ss_hot_lowres to code 122,
+       exactly five codes from each end; a wider margin needs an eighth
+       bit or a step above 0.8% (design notes, 9.3). C(0) and C(127) at
+       cap low and cap high are printed by ip/cap_bank.py and
+       benches/blocks/cap_pair_ac.sp. The extracted cap_pair is not drawn
+       yet.
+     - row bank_ends at every corner and crossing (5 to 49 codes)
    * - R22
      - en floats when vdd is up and vccd is down.
      - serious
-     - Not built yet: there is no en pin in this design.
-     - none yet
+     - A keeper nfet on en, gated by the level buffer's off, holds en low
+       whenever the filter is off and draws nothing while en is driven
+       high. en starts at 0 V with vdd, so an unpowered vccd leaves the
+       filter off. The en driver in the benches is a kit buffer on vccd,
+       unpowered when vccd is 0 V. With vccd at 0 V en stays under
+       0.001 mV and the off current at the corner's figure.
+     - row off_ua_split (vdd 1.98 V, vccd at 0 V or 1.62 V) at every
+       corner and crossing: 0.0007 to 0.0077 uA
    * - R23
      - The 50 mV saturation rule contradicts two follower devices that
        are below it by design.

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "offset_shares"
 DECK = ROOT / "benches" / "blocks" / "offset_shares.sp"
 SIGMA_DECK = ROOT / "benches" / "blocks" / "offset_sigma.sp"
-CELLS = ["biquad", "ddccta", "follower", "bias"]
+CELLS = ["biquad", "ddccta", "follower_bp", "follower_lp", "follower_hp", "midrail", "bias"]
 TOP = ("xdut", "biquad")
 OUTPUTS = ["lp", "bp", "hp"]
 COPIES = 200
@@ -76,8 +76,9 @@ GROUPS = [
     ("DDCC bias",                  r"xcore\.x([npr]b|rpb)\d$", "common to both sides"),
     ("X-loop zero resistor",       r"xcore\.xrz$",           "no DC current"),
     ("R1",                         r"xcore\.xr1$",           "no current at balance"),
-    ("reference and hp resistors", r"(^xrref|xcore\.xrhp)$", "no DC current"),
-    ("vcm follower",               r"xfvcm\.",               "vcm_buf offset, into x"),
+    ("reference and hp resistors", r"(xmid\.xrref|xcore\.xrhp)$", "no DC current"),
+    ("reference pass gate",        r"xmid\.xmpass_[np]$",    "off while running"),
+    ("vcm follower",               r"xmid\.",                "vcm_buf offset, into x"),
     ("lp follower",                r"xflp\.",                "follower offset, into lp"),
     ("bp follower",                r"xfbp\.",                "follower offset, into bp"),
     ("hp follower",                r"xfhp\.",                "follower offset, into hp"),
@@ -686,7 +687,7 @@ def main():
     parser.add_argument("--check", type=int, nargs="*", default=[], metavar="SEED",
                         help="compare with whole-filter Monte-Carlo samples of these seeds")
     parser.add_argument("--cells", type=Path, default=ROOT / "ip",
-                        help="folder of biquad.sp, ddccta.sp, follower.sp and bias.sp (default ip)")
+                        help="folder of the leaves and biquad.sp (default ip)")
     parser.add_argument("--record", type=Path, help="write the report to this file too")
     parser.add_argument("--margins", action="store_true",
                         help="add Vds - Vdsat of the larger sources at the 1.62 V corners")

@@ -6,9 +6,12 @@ offset_shares -- DC sensitivity of the biquad offsets to each device's mismatch
 * offset_shares.py, which runs this deck.
 .include $ROOT/build/offset_shares/biquad.sp
 .include $ROOT/build/offset_shares/ddccta.sp
-.include $ROOT/build/offset_shares/follower.sp
+.include $ROOT/build/offset_shares/follower_bp.sp
+.include $ROOT/build/offset_shares/follower_lp.sp
+.include $ROOT/build/offset_shares/follower_hp.sp
+.include $ROOT/build/offset_shares/midrail.sp
 .include $ROOT/build/offset_shares/bias.sp
-.include $ROOT/ip/cap_bank.sp
+.include $ROOT/ip/cap_pair.sp
 .include $ROOT/benches/dut.sp
 .include $ROOT/build/offset_shares/probes.spice
 .include $ROOT/build/offset_shares/nodeset.spice

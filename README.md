@@ -14,33 +14,48 @@ The IP's datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## 1. Block diagram
 
 ```
-vin ──► y1 ┌──────────────── ddccta ─────────────────┐
-           │ y2 ◄─ z ─┬─ C1 bank ── follower ──► bp   │  (bp follower at twice the bias)
-           │ y3 ◄─ o ─┼─ C2 bank ── follower ──► lp   │
-           │       x ─┼─ R1 ── vcm_buf                │
-           │          └──────── follower ──► hp       │
-           │ ref ◄── vcm_rc (8 kHz RC from vcm)       │
-           └──────────────────────────────────────────┘
-vcm ──► follower ──► vcm_buf (return of R1 only)
-bias (beta multiplier, start-up) ──► every block
-trim_search ──► code[6:0] ──► kit buffers on vccd ──► C1 bank, C2 bank
+en ──► bias (level buffer on vdd, keeper) ──► on, off and bias currents to every leaf
+vin ──► y1 ┌──────────── ddccta (R1, lead MIMs, hp feed inside) ───────────┐
+           │ y2 ◄─ z ─┬─ C1 ┐                                               │
+           │ y3 ◄─ o ─┼─ C2 ┘ cap_pair (both banks, one array)              │
+           │       x ─ R1 ─► r1_return ─ vcm_buf    z ─► follower_bp ─► bp  │
+           │       x ─ 30 kOhm ─► hp_feed ─► follower_hp ─► hp              │
+           │                                       o ─► follower_lp ─► lp  │
+           │ ref ◄── vcm_rc                                                 │
+           └────────────────────────────────────────────────────────────────┘
+vcm ──► midrail: vcm follower ─► vcm_buf, 2 MOhm and 10 pF (pass gate in power-down) ─► vcm_rc
+trim_search ──► code[6:0] ──► kit buffers on vccd ──► cap_pair
 ```
+
+Each box is one leaf, one subcircuit in one file of ip/: ddccta, cap_pair,
+follower_bp, follower_lp, follower_hp, midrail and bias. ip/biquad.sp holds
+only their instances, the kit's code buffers and the estimated loads of its
+own wires.
 
 The filter obeys D(s) = s² R1 C1 C2 + s C2 + gm, so that
 f0 = sqrt(gm / (R1 C1 C2)) / 2π and Q = sqrt(gm R1 C1 / C2), with
-R1 = 14.2 kOhm, gm = 60 uS and a node capacitance of 6.7 pF on z and o at
-the trimmed code of the typical part. Two lead MIMs of 0.4 pF, from vin
-and from o into z, cancel the X loop's lag at f0 outside that loop, so
+R1 = 14.2 kOhm, gm = 60 uS and a node capacitance of about 6.7 pF on z and
+o at the trimmed code of the typical part. Two lead MIMs of 0.4 pF, from
+vin and from o into z, cancel the X loop's lag at f0 outside that loop, so
 that the trim does not move with the process and passive corners.
+
+The en pin (vccd domain, 1 = on) reaches the leaves through two kit
+inverters on vdd, which give on and off at vdd levels. With en low the
+bias's gates go to their rails and its start-up is opened and clamped,
+every follower's output stage is off (lp, bp and hp are high impedance),
+and a pass gate across the 2 MOhm holds vcm_rc at the vcm pin, so that a
+wake does not wait for the reference filter. A keeper on en, on only
+while the filter is off, holds en low when vccd is down. The code stays on
+vccd and holds through power-down.
 
 ## 2. Results
 
 The figures below come from one run each of `signoff run
 signoff/biquad.toml` and `signoff run signoff/crossing.toml` on
-24 December 2026, with the DDCCTA simulated from its Magic extraction and
-the bias, banks, followers and code buffers on the schematic. signoff
-labels these runs "on the schematic", because not every block is drawn;
-the run folders hold the extracted DDCCTA. The corners of the
+25 December 2026, with the DDCCTA simulated from its Magic extraction and
+the bias, cap_pair, followers, midrail and code buffers on the schematic.
+signoff labels these runs "on the schematic", because not every block is
+drawn; the run folders hold the extracted DDCCTA. The corners of the
 specification are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and
 cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The code is
 found at 27 C and 1.8 V at each corner and then held. A mismatch sample
@@ -50,25 +65,30 @@ are given in the following table.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| trimmed code | | 44 | 7 | 102 | |
-| codes between the transient and .ac searches, project | 1 | 0 | 0 | 0 | met |
-| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5944 | 1.6124 | 1.5846 | met |
-| f0 at the corner, code held (MHz) | 1.52 to 1.68 | 1.5944 | 1.6492 | 1.5405 | met |
-| f0 over 8 mismatch samples, code held (MHz); project aim +/-4% | 1.52 to 1.68 | 1.5893 to 1.6054 | 1.6346 to 1.6650 | 1.5377 to 1.5470 | met; aim missed at ss_cold (+4.06%) |
+| trimmed code | | 49 | 12 | 108 | |
+| codes from the nearer end of the bank, project | 5 or more | 49 | 12 | 19 | met |
+| codes between the transient and .ac searches, project | 1 | 0 | 0 | 1 | met |
+| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5944 | 1.6060 | 1.5837 | met |
+| f0 at the corner, code held (MHz) | 1.52 to 1.68 | 1.5944 | 1.6425 | 1.5397 | met |
+| f0 over 8 mismatch samples, code held (MHz); project aim +/-4% | 1.52 to 1.68 | 1.5883 to 1.6019 | 1.6376 to 1.6525 | 1.5352 to 1.5398 | met; aim missed at ff_hot (2 of 8, down to -4.05%) |
 | Q at the corner | 0.85 to 1.15 | 0.990 | 1.008 | 0.983 | met |
-| Q over 8 mismatch samples, range | 0.85 to 1.15 | 0.982 to 1.012 | 0.990 to 1.034 | 0.974 to 1.003 | met |
-| f0 spread, 1.62 to 1.98 V, code held (%), project | 0.6 | 0.188 | 0.094 | 0.240 | met |
-| lp noise, 1 kHz to 2 MHz (uVrms) | 150 | 123.1 | 113.2 | 128.0 | met |
-| lp noise, project aim (uVrms) | 135 | 123.1 | 113.2 | 128.0 | met |
-| lp noise, stretch goal (uVrms) | 80 | 123.1 | | | missed, stretch |
-| lp THD, 150 mV at 500 kHz (%) | 1.0 | 0.414 | 0.586 | 0.282 | met |
-| vdd to lp rejection at 100 kHz (dB), project | 40 | 58.1 | 57.1 | 57.7 | met |
-| vdd to lp rejection at 1.6 MHz (dB), project | 30 | 35.3 | 33.6 | 36.7 | met |
-| lp offset, vin at 0.9 V, 8 mismatch samples (mV), project | +/-10 | -5.5 to 13.4 | -6.3 to 12.6 | -4.6 to 14.2 | missed, pending |
+| Q over 8 mismatch samples, range | 0.85 to 1.15 | 0.979 to 1.006 | 0.999 to 1.033 | 0.971 to 0.998 | met |
+| f0 spread, 1.62 to 1.98 V, code held (%), project | 0.6 | 0.188 | 0.097 | 0.239 | met |
+| lp noise, 1 kHz to 2 MHz (uVrms) | 150 | 123.2 | 113.3 | 127.9 | met |
+| lp noise, project aim (uVrms) | 135 | 123.2 | 113.3 | 127.9 | met |
+| lp noise, stretch goal (uVrms) | 80 | 123.2 | | | missed, stretch |
+| lp THD, 150 mV at 500 kHz (%) | 1.0 | 0.414 | 0.587 | 0.284 | met |
+| lp THD, 250 mV at 500 kHz (%), project | 1.0 | 0.622 | 1.084 | 0.372 | missed at ss_cold, pending |
+| vdd to lp rejection at 100 kHz (dB), project | 40 | 55.8 | 55.3 | 55.1 | met |
+| vdd to lp rejection at 1.6 MHz (dB), project | 30 | 34.4 | 32.8 | 35.8 | met |
+| lp offset, vin at 0.9 V, 8 mismatch samples (mV), project | +/-10 | -5.5 to 5.0 | -5.1 to 6.1 | -5.8 to 4.0 | met |
 | smallest Vds - Vdsat on the gm path at 1.62 V, -40 and 85 C (mV), project | 50 | 57.3 | 58.8 | 55.3 | met |
-| worst follower phase margin (deg) | 55 | 70.3 | 69.6 | 66.8 | met |
-| X-loop phase margin (deg) | 55 | 67.4 | 65.3 | 66.5 | met |
-| bias settling after a 1 us or 100 us ramp (us) | 20 | 0.95 | 1.23 | 0.76 | met |
+| worst follower phase margin (deg) | 55 | 70.2 | 69.4 | 66.7 | met |
+| X-loop phase margin (deg) | 55 | 67.2 | 65.1 | 66.3 | met |
+| bias settling after a 1 us or 100 us ramp, en high (us) | 20 | 0.95 | 1.23 | 0.69 | met |
+| current with en low, vdd and vccd (uA), project | 1 at tt, 10 | 0.0014 | 0.0004 | 0.0079 | met |
+| current with en low, vdd 1.98 V, vccd 0 or 1.62 V (uA), project | 10 | 0.0020 | 0.0007 | 0.0077 | met |
+| wake, en rising to lp within 1 mV (us), project | 10 | 1.78 | 2.44 | 1.44 | met |
 | idle power (mW) | 1.2 | 1.138 | | | met |
 
 The crossings of process against passives and supply are ss_lowres (ss,
@@ -80,56 +100,58 @@ following table.
 
 | row | limit | ss_lowres | ff_cold | ff_hot_lowv | ss_hot | ss_hot_lowres | status |
 |---|---|---|---|---|---|---|---|
-| trimmed code | | 115 | 0 | 102 | 7 | 115 | |
-| codes between the transient and .ac searches, project | 1 | 1 | 0 | 0 | 0 | 1 | met |
-| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5904 | 1.6078 | 1.5846 | 1.6124 | 1.5904 | met |
-| f0 at the crossing, code held (MHz) | 1.52 to 1.68 | 1.6210 | 1.6463 | 1.5368 | 1.5637 | 1.5417 | met |
-| f0 over 8 mismatch samples (MHz); project aim +/-4% | 1.52 to 1.68 | 1.6120 to 1.6245 | 1.6115 to 1.6537 | 1.5339 to 1.5433 | 1.5546 to 1.5710 | 1.5335 to 1.5438 | met; aim missed at ff_hot_lowv (-4.13%) and ss_hot_lowres (-4.16%) |
-| Q at the crossing | 0.85 to 1.15 | 0.963 | 1.017 | 0.984 | 1.006 | 0.969 | met |
-| f0 spread, 1.62 to 1.98 V (%), project | 0.6 | 0.357 | 0.141 | 0.240 | 0.077 | 0.276 | met |
-| lp noise (uVrms) | 150 | 97.3 | 116.7 | 127.2 | 144.9 | 124.3 | met |
-| lp noise, project aim (uVrms) | 135 | 97.3 | 116.7 | 127.2 | 144.9 | 124.3 | missed at ss_hot, pending |
-| vdd to lp rejection at 100 kHz (dB), project | 40 | 57.7 | 58.2 | 58.3 | 57.8 | 60.8 | met |
-| vdd to lp rejection at 1.6 MHz (dB), project | 30 | 36.4 | 33.8 | 36.3 | 34.0 | 37.2 | met |
-| lp offset, 8 mismatch samples (mV), project | +/-10 | -5.9 to 12.6 | -5.9 to 13.0 | -5.2 to 13.9 | -5.6 to 14.1 | -5.0 to 14.1 | missed, pending |
+| trimmed code | | 122 | 5 | 108 | 12 | 122 | |
+| codes from the nearer end of the bank, project | 5 or more | 5 | 5 | 19 | 12 | 5 | met |
+| codes between the transient and .ac searches, project | 1 | 0 | 0 | 1 | 0 | 0 | met |
+| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5849 | 1.5999 | 1.5838 | 1.6060 | 1.5849 | met |
+| f0 at the crossing, code held (MHz) | 1.52 to 1.68 | 1.6153 | 1.6381 | 1.5361 | 1.5575 | 1.5364 | met |
+| f0 over 8 mismatch samples (MHz); project aim +/-4% | 1.52 to 1.68 | 1.6089 to 1.6195 | 1.6328 to 1.6545 | 1.5316 to 1.5370 | 1.5538 to 1.5677 | 1.5324 to 1.5393 | met; aim missed at ff_hot_lowv (7 of 8, down to -4.28%) and ss_hot_lowres (5 of 8, down to -4.23%) |
+| Q at the crossing | 0.85 to 1.15 | 0.963 | 1.016 | 0.984 | 1.005 | 0.969 | met |
+| f0 spread, 1.62 to 1.98 V (%), project | 0.6 | 0.358 | 0.145 | 0.239 | 0.078 | 0.276 | met |
+| lp noise (uVrms) | 150 | 97.3 | 116.6 | 127.1 | 144.9 | 124.4 | met |
+| lp noise, project aim (uVrms) | 135 | 97.3 | 116.6 | 127.1 | 144.9 | 124.4 | missed at ss_hot, pending |
+| lp THD, 250 mV at 500 kHz (%), project | 1.0 | 0.510 | 1.368 | 0.342 | 0.331 | 1.102 | missed at ff_cold and ss_hot_lowres, pending |
+| vdd to lp rejection at 100 kHz (dB), project | 40 | 55.3 | 56.1 | 55.7 | 56.1 | 58.4 | met |
+| vdd to lp rejection at 1.6 MHz (dB), project | 30 | 35.5 | 32.9 | 35.4 | 33.2 | 36.2 | met |
+| lp offset, 8 mismatch samples (mV), project | +/-10 | -5.1 to 5.8 | -5.2 to 5.6 | -5.8 to 4.7 | -5.7 to 5.0 | -5.7 to 4.6 | met |
 | smallest Vds - Vdsat on the gm path (mV), project | 50 | 53.8 | 58.8 | 55.3 | 58.8 | 53.8 | met |
-| worst follower phase margin (deg) | 55 | 60.3 | 74.1 | 67.2 | 72.7 | 64.8 | met |
-| X-loop phase margin (deg) | 55 | 58.6 | 71.3 | 63.5 | 69.7 | 63.0 | met |
+| worst follower phase margin (deg) | 55 | 60.2 | 73.9 | 67.1 | 72.6 | 64.8 | met |
+| X-loop phase margin (deg) | 55 | 58.5 | 71.0 | 63.3 | 69.4 | 62.8 | met |
+| current with en low (uA), project | 10 | 0.0004 | 0.0008 | 0.0069 | 0.0041 | 0.0041 | met |
+| current with en low, vdd 1.98 V, vccd 0 or 1.62 V (uA), project | 10 | 0.0007 | 0.0008 | 0.0077 | 0.0050 | 0.0049 | met |
+| wake, en rising to lp within 1 mV (us), project | 10 | 1.64 | 2.07 | 1.54 | 2.30 | 1.59 | met |
 
-The two rows that miss stand in signoff/pending with their best figures,
-after three recorded attempts each (tekra-biquad design notes, Sections
-8.5 and 8.6). With those rows listed, both configurations end SIGNOFF OPEN,
-which is not a sign-off; the configuration of the drawn core,
-signoff/ddccta.toml, ends SIGNOFF PASS.
-The trimmed codes span 0 (ff_cold) to 115 (ss_lowres, ss_hot_lowres), so
-five codes from each end of the bank are not kept at ff_cold (R21 of the
-tekra-biquad design review record, answered with the bank array).
+The rows that miss stand in signoff/pending with their figures, after
+three recorded attempts each (tekra-biquad design notes, Sections 8.5 and
+9.4). With those rows listed, both configurations end SIGNOFF OPEN, which
+is not a sign-off; the configuration of the drawn core,
+signoff/ddccta.toml, ends SIGNOFF PASS. The offset rows are met in these
+runs, but only because the recut gave every mismatch sample new draws: the
+offset's sigma is still about 6 mV (design notes, Section 9.2).
 
-THD at ss_cold over 8 fixed-seed mismatch samples (`make thd-mismatch`,
-extracted DDCCTA) was 0.50 to 0.64% on the landed core of the previous
-revision; it has not been re-run on this core.
+The current with en low is leakage, a few nA at every corner (0.0079 uA at
+ff_hot). The bench prints it by supply branch (vdd, vccd) for three cases:
+the corner's own supplies, and vdd at 1.98 V with vccd at 0 V or at
+1.62 V. With vccd at 0 V the en driver is unpowered and en stays under
+0.001 mV. A power-on with en already high settles lp within 1 mV in 70 to
+171 us (wake bench), set by the reference filter.
+
+The largest input for 1% lp THD at 500 kHz is recorded by `make
+input-range` in doc/records/input_range.txt. THD at ss_cold over 8
+fixed-seed mismatch samples (`make thd-mismatch`, extracted DDCCTA) was
+0.50 to 0.64% on the landed core of the previous revision; it has not been
+re-run on this core.
 
 The Python model in model/ takes its parameters from a port run of the
 core in place at the same corner (model/blocks.py) and its capacitors from
-the netlists. The model bench (`signoff sim signoff/biquad.toml model`)
-compares its f0 with the whole circuit's .ac at the code that the corner's
-search finds. Its errors in the biquad run above are given in the
-following table.
-
-| corner | code | model f0 (MHz) | transistor f0 (MHz) | error (%) | limit (%) |
-|---|---|---|---|---|---|
-| tt | 44 | 1.59162 | 1.58903 | 0.16 | 2 |
-| ss_cold | 7 | 1.64332 | 1.64076 | 0.16 | 2 |
-| ff_hot | 102 | 1.53926 | 1.53719 | 0.13 | 2 |
-
-The model's own search found the transistors' code at all three. `make
-model-parameters` and `make model-records` were re-run on this core at
-all eight corners and crossings on 24 December 2026 (model/parameters,
-doc/records/model_*.txt): the model's own search ends on the model
-bench's code at every one, f0 errors are 0.00 to 0.39%, and the model's
-lp noise lies within 0.4 uVrms of the noise bench. The logic bench (`make
-logic`) then gave 0 failures and 0 unknown outputs on the flag tables of
-the eight and of the two parts beyond the code range.
+the netlists. With the lead MIMs inside the core, their known currents are
+taken out of the port values before the fit. The model bench (`signoff
+sim signoff/biquad.toml model`) compares its f0 with the whole circuit's
+.ac at the code that the corner's search finds. Its errors in the biquad
+run above were 0.029% at tt, 0.001% at ss_cold and 0.017% at ff_hot
+(limit 2%). model/parameters and the model records in doc/records were
+written on 24 December 2026 on the previous netlists and have not been
+re-run since the recut.
 
 The planted faults are patches in tests/faults that signoff applies to a
 copy of the project, each named in a [[fault]] entry with the row that
@@ -138,15 +160,13 @@ must catch it. They are given in the following table.
 | fault | configuration | caught by |
 |---|---|---|
 | start-up kick of the bias removed | biquad | startup |
-| OTA degeneration resistors at half length (layout rebuilt); Q 1.283 at tt, 1.314 at ss_cold, 1.281 at ff_hot on the transistors | biquad | q |
+| start-up left active in power-down (series switch held on, st clamp removed) | biquad | off_ua |
+| OTA degeneration resistors at half length (layout rebuilt) | biquad | q |
 | trunk via of the DDCCTA layout missing | ddccta | lvs |
 | trim_search keeps a trial bit on a flag of 0 | biquad | function_typical, logic_bench |
 | reset leaves done unknown | biquad | logic_reset |
 
-All five were caught in the biquad and ddccta runs of 24 December 2026.
-The Q figures of the OTA fault are those of the fault's own run inside
-`signoff run signoff/biquad.toml` (extracted DDCCTA); the model's Q of the
-patched copy was not re-measured on this core.
+All six were caught in the biquad and ddccta runs of 25 December 2026.
 
 ## 3. DDCCTA layout
 
@@ -157,8 +177,10 @@ name, so a resized netlist needs no edit of the layout. It stops with an
 error when an instance of the netlist is not placed, or a placed instance is
 not in the netlist.
 
-The devices stand in seven rows of one device type each: resistors, the
-lvt tails and bias, the nfet cascodes, mirrors and X sink, the pfet X stage
+The cell holds R1, the two lead MIMs and the 30 kOhm hp feed with the core,
+so that every passive that sets f0 and Q is matched inside it. R1 stands
+beside the OTA's degeneration resistors. The devices stand in seven rows of
+one device type each: resistors, the lvt tails and bias, the nfet cascodes, mirrors and X sink, the pfet X stage
 and cascodes, the pfet fold and bias, the lvt input pairs, and the MIMs.
 The DDCC pairs, the OTA pair, the X and Z copies with their cascodes and the
 other matched pairs are split into fingers of at most 10 um and interleaved
@@ -175,18 +197,20 @@ compare, so the degeneration resistors are drawn whole and side by side and
 are not interleaved.
 
 The sign-off of the drawn core (`signoff run signoff/ddccta.toml` on
-24 December 2026, extracted layout with capacitance only) gave the figures in the following table. Its
-X-loop row runs benches/blocks/ddccta_xloop.sp on the cell.
+25 December 2026, extracted layout with capacitance only) gave the figures
+in the following table. Its X-loop row runs benches/blocks/ddccta_xloop.sp
+on the cell, with R1 returned through r1_return.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | DRC violations, KLayout deck and Magic full rules | 0 | 0 | | |
 | LVS against ip/ddccta.sp | match | match | | |
-| area (um2) | | 99463 | | |
-| wiring capacitance (fF) | | 3572 | | |
-| X-loop phase margin, extracted (deg) | 55 | 69.5 | 70.0 | 66.4 |
+| area (um2) | | 101745 | | |
+| wiring capacitance (fF) | | 3710 | | |
+| X-loop phase margin, extracted (deg) | 55 | 70.3 | 70.9 | 67.1 |
 
-The area grew from 45529 to 99463 um2 with the margins work: the rows are
+The area grew from 45529 to 99463 um2 with the margins work, and to
+101745 um2 with R1, the lead MIMs and the hp feed: the rows are
 right-aligned, and the DDCC fold-source row (two devices of 24 fingers,
 with their dummies) now sets the width of the cell, so most of it is empty.
 Compacting the rows belongs to the drawing of the macro.
@@ -248,8 +272,9 @@ supply and temperature (ss_lowres, ff_cold, ff_hot_lowv, ss_hot and
 ss_hot_lowres) with the trim, noise and stability rows. Both include the
 cells and benches of signoff/benches.toml and the project's rows of an ADC
 front end in signoff/front_end.toml (supply spread, rejection, gm-path
-margin, noise aim); the mismatch rows (f0 and offset over 8 samples) are
-written in each. signoff/ddccta.toml signs off the drawn DDCCTA.
+margin, noise aim, input range, power-down and the bank's ends); the
+mismatch rows (f0 and offset over 8 samples) are written in each.
+signoff/ddccta.toml signs off the drawn DDCCTA.
 
 On this machine (8 cores) `.ci/run` took 11 min 18 s on a clean clone in
 the run of 24 December 2026, of which about 6 min for the biquad
@@ -281,8 +306,9 @@ One bench at one corner, while working:
 
 Longer runs are make targets whose output is recorded under doc/records:
 `make crossing` runs every block and whole-filter bench at the five
-crossings on the schematic, and `make thd-mismatch` runs THD over 8
-fixed-seed mismatch samples at ss_cold. `make model-parameters` runs the
+crossings on the schematic, `make thd-mismatch` runs THD over 8
+fixed-seed mismatch samples at ss_cold, and `make input-range` finds the
+largest input for 1% lp THD at every corner and crossing by bisection. `make model-parameters` runs the
 model and noise benches at every corner and crossing, adds the model's
 temperature and noise runs in the same folders, and writes
 model/parameters. `make model-records` then writes the trim search
@@ -295,11 +321,12 @@ The files of the IP are listed in the following table.
 
 | path | contents |
 |---|---|
-| ip/ddccta.sp | DDCCTA core: two degenerated DDCC pairs, class-AB X stage, cascoded Z copy, common-tail degenerated OTA |
-| ip/bias.sp | beta-multiplier bias with start-up and mirrored outputs |
-| ip/cap_bank.sp | seven-bit MIM trim bank, generated by ip/cap_bank.py |
-| ip/follower.sp | two-stage Miller unity follower with a folded first stage |
-| ip/biquad.sp | top level: R1, the lead MIMs, the vcm follower and filter, banks, followers, code buffers, wire loads |
+| ip/ddccta.sp | DDCCTA leaf: two degenerated DDCC pairs, class-AB X stage, cascoded Z copy, common-tail degenerated OTA, R1, the lead MIMs and the hp feed |
+| ip/bias.sp | beta-multiplier bias with start-up, mirrored outputs, power-down switches, the en level buffer and keeper |
+| ip/cap_pair.sp | both seven-bit MIM trim banks as one common-centroid array, generated by ip/cap_bank.py |
+| ip/follower_bp.sp, ip/follower_lp.sp, ip/follower_hp.sp | two-stage Miller unity followers with a folded first stage and power-down, one per output |
+| ip/midrail.sp | vcm follower, its decoupling, the 2 MOhm and 10 pF reference filter and its pass gate |
+| ip/biquad.sp | top level: leaf instances, code buffers, wire loads |
 | rtl/trim_search.sv | successive-approximation trim search |
 | flow/config.mk | stock OpenROAD flow of trim_search on sky130hd |
 | flow/constraint.sdc | clock, port delays and derate of trim_search |
@@ -314,6 +341,7 @@ The files of the IP are listed in the following table.
 | benches/ | sign-off benches, the tester model and their measurement scripts |
 | benches/tester_target.sp | phase target of the tester's trim flag |
 | benches/code_search.sp | trim search of the noise, thd and stability decks |
+| benches/input_range.py | largest input for 1% lp THD by corner (`make input-range`) |
 | benches/blocks/ | block benches, run by tools/blocksim |
 | tools/ | corner headers and run folders for runs outside signoff (tools/rundeck.sh) |
 | layout/ddccta.tcl | Magic script that draws the DDCCTA from the kit's generators |
