@@ -45,21 +45,12 @@ def test_absolute_band_is_not_relative():
 # ----------------------------------------------------------------------
 # wake and power-on
 # ----------------------------------------------------------------------
-def test_wake_known_answer(tmp_path):
+@pytest.mark.parametrize("high, tau, start, end", [(1.8, 0.5e-6, 0.2, 1.0), (1.62, 2e-6, 1.6, 1.0)])
+def test_wake_known_answer(tmp_path, high, tau, start, end):
     time = np.linspace(0, 46e-6, 46001)
-    enable = np.where(time < 6e-6, 0.0, 1.8)
-    lp = settling(time, 6e-6, 0.5e-6, 0.2, 1.0)
-    write_wave(tmp_path / "wake.data", time, enable, lp)
-    expected = 0.5e-6 * math.log(0.8 / 1e-3) * 1e6
-    assert wake.wake_us(tmp_path / "wake.data") == pytest.approx(expected, rel=5e-3)
-
-
-def test_wake_falling_output(tmp_path):
-    time = np.linspace(0, 46e-6, 46001)
-    enable = np.where(time < 6e-6, 0.0, 1.62)
-    lp = settling(time, 6e-6, 2e-6, 1.6, 1.0)
-    write_wave(tmp_path / "wake.data", time, enable, lp)
-    expected = 2e-6 * math.log(0.6 / 1e-3) * 1e6
+    enable = np.where(time < 6e-6, 0.0, high)
+    write_wave(tmp_path / "wake.data", time, enable, settling(time, 6e-6, tau, start, end))
+    expected = tau * math.log(abs(end - start) / 1e-3) * 1e6
     assert wake.wake_us(tmp_path / "wake.data") == pytest.approx(expected, rel=5e-3)
 
 
