@@ -111,14 +111,18 @@ def netlists(corner):
     folders = sorted((RUNS / corner).glob("*mV/netlists"))
     if not folders:
         return "netlists unknown"
+    kit = sorted(path.name[:-len(".spice")] for path in (folders[0] / "kit").glob("*.spice"))
     extracted, schematic = [], []
     for path in sorted(folders[0].glob("*.spice")):
         if path.name.endswith(".schematic.spice"):
-            schematic.append(path.name[:-len(".schematic.spice")])
+            name = path.name[:-len(".schematic.spice")]
+            if name not in kit:
+                schematic.append(name)
         else:
             extracted.append(path.name[:-len(".spice")])
     return (f"{', '.join(extracted) or 'nothing'} extracted, "
-            f"{', '.join(schematic) or 'nothing'} on the schematic")
+            f"{', '.join(schematic) or 'nothing'} on the schematic, "
+            f"{', '.join(kit) or 'no cell'} from the kit's SPICE")
 
 
 def run_corner(measure):

@@ -128,3 +128,15 @@ def test_failed_run_is_recorded():
     assert any(line.startswith("tt") and "no result" in line for line in lines)
     assert "tt: run at 100.0 mV failed" in lines
     assert lines[0].startswith("# written by make input-range")
+
+
+def test_netlist_words_name_each_source(tmp_path, monkeypatch):
+    monkeypatch.setattr(input_range, "RUNS", tmp_path)
+    assert input_range.netlists("tt") == "netlists unknown"
+    folder = tmp_path / "tt" / "250.000mV" / "netlists"
+    (folder / "kit").mkdir(parents=True)
+    for name in ("ddccta.spice", "bias.schematic.spice", "sky130_fd_sc_hd__buf_1.schematic.spice",
+                 "kit/sky130_fd_sc_hd__buf_1.spice", "kit/sky130_fd_sc_hd__inv_1.spice"):
+        (folder / name).write_text("* netlist\n")
+    assert input_range.netlists("tt") == ("ddccta extracted, bias on the schematic, "
+                                          "sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1 from the kit's SPICE")
