@@ -624,6 +624,65 @@ design notes, Section 9.1. The planted fault that leaves the start-up
 active in power-down raises the off current to 1.5 to 3.6 mA (2.97 mA at tt) and is
 caught by the off-current row.
 
+4.4 Input range
+---------------
+
+The input range is the largest sine at vin, at 500 kHz about 0.9 V, for
+which lp THD stays at 1% or less. The project's row holds 250 mV peak at
+every corner and crossing, one transient each. ``make input-range`` finds
+the amplitude at 1% by seven bisection steps between 100 and 500 mV peak
+at each corner and writes doc/records/input_range.txt, failed runs
+included. Its figures (25 December 2026, DDCCTA extracted, the other
+leaves on the schematic) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - corner
+     - 1% THD at (mV peak)
+     - THD at 250 mV (%)
+     - 250 mV row
+   * - tt
+     - 359
+     - 0.622
+     - met
+   * - ss_cold
+     - 237
+     - 1.084
+     - missed
+   * - ff_hot
+     - 355
+     - 0.372
+     - met
+   * - ss_lowres
+     - 309
+     - 0.510
+     - met
+   * - ff_cold
+     - 205
+     - 1.368
+     - missed
+   * - ff_hot_lowv
+     - 425
+     - 0.342
+     - met
+   * - ss_hot
+     - 346
+     - 0.331
+     - met
+   * - ss_hot_lowres
+     - 244
+     - 1.102
+     - missed
+
+The distortion is mostly second harmonic and comes from the two DDCC
+pairs working at different operating points. Three sizing passes that
+widened the pairs' full scale are recorded in tekra-biquad design notes,
+Section 9.4: each either broke the 150 uVrms noise row at ss_hot or the
+1.2 mW power row at tt, or did not bring ff_cold under 1%. The row stands
+open in signoff/pending at ss_cold, ff_cold and ss_hot_lowres.
+
 5. Trim procedure
 =================
 
@@ -1142,7 +1201,10 @@ figures in the following table.
 
 The DDCCTA is drawn in Magic by layout/ddccta.tcl from the PDK's own device
 generators (``make layout``). Every width, length and resistor length is
-read from ip/ddccta.sp by instance name. The devices stand in seven rows of
+read from ip/ddccta.sp by instance name. The cell holds R1, the two lead
+MIMs and the 30 kOhm hp feed with the core, so every passive that sets f0
+and Q is matched inside it, and R1 stands beside the OTA's degeneration
+resistors. The devices stand in seven rows of
 one device type each, and the X stage sits at the right end of the
 right-aligned rows. The matched pairs are split into fingers of at most
 10 um and interleaved ABBA between shorted dummies. The degeneration
@@ -1151,7 +1213,8 @@ split resistor adds about 0.9 kOhm of head resistance that LVS does not
 compare.
 
 One run of ``signoff run signoff/ddccta.toml`` on the drawn core on
-24 December 2026 (extracted layout with capacitance only) gave the figures in the following table.
+25 December 2026 (extracted layout with capacitance only) gave the figures
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1173,19 +1236,19 @@ One run of ``signoff run signoff/ddccta.toml`` on the drawn core on
      -
    * - area (um2)
      -
-     - 99463
+     - 101745
      -
      -
    * - wiring capacitance (fF)
      -
-     - 3572
+     - 3710
      -
      -
    * - X-loop phase margin of the extracted cell alone (deg)
      - 55 min
-     - 69.5
-     - 70.0
-     - 66.4
+     - 70.3
+     - 70.9
+     - 67.1
 
 The plot below is written by doc/layout_plot.py from build/layout/ddccta.gds
 (``make layout-plot``). Labels, markers and implants are hidden.
