@@ -1112,6 +1112,11 @@ generator's model:
    * - 5
      - unit 4.11 um, fixed plates 21.66 um, largest step 0.78%
 
+The bank alone then gives C(0) and C(127) of 4.001 and 8.435 pF at cap
+typical, 4.476 and 9.671 pF at cap high and 3.551 and 7.299 pF at cap low
+(ip/cap_bank.py, schematic values of both banks, which are equal), against
+4.207 and 8.705 pF at cap typical for the previous bank.
+
 With END_CODES = 5 the trim bench put ff_cold at code 5 and ss_lowres and
 ss_hot_lowres at code 122, exactly five codes from each end (crossing
 sign-off run, 25 December 2026, extracted core), so the row bank_ends is
@@ -1221,3 +1226,12 @@ and vccd at 0 V, en starts at 0 V and the unpowered driver's output
 junctions keep it near 0 V, so off rises with vdd and the keeper holds en
 low. The driver must overcome the keeper's few microamps when it raises
 en, which a kit buffer does within nanoseconds.
+
+9.10 A bank test blind to a swap
+--------------------------------
+
+The first test of the cap_pair placement moved one unit to the other bank
+to check that the checkerboard rule catches it. The move also changed the
+banks' unit counts, so the count check failed first and the checkerboard
+check never ran. The test now swaps two units of the same bit between the
+banks, which only the checkerboard check can catch.
