@@ -836,24 +836,27 @@ source.
 The figure below shows the model's responses at tt and its trimmed code.
 
 .. image:: datasheet_responses.png
-   :alt: lp, bp and hp magnitude at tt, code 44, from the model
+   :alt: lp, bp and hp magnitude at tt, code 49, from the model
 
 6.2 Parameters
 --------------
 
 The parameters come from a port run of the core in place (model/blocks.py).
-The top level is simulated with the banks and lead MIMs removed and z and o
-forced, and each of y1, y2, y3, z, o and x is driven in turn at 10 kHz and
-1.6 MHz, once at the corner's supply and temperature and once at the trim
-condition. The DDCCTA is its Magic extraction. The bank, lead MIM and
-wiring capacitances are read from the netlists with the PDK's MIM model.
+The top level is simulated with cap_pair removed and z and o forced, and
+each of y1, y2, y3, z, o and x is driven in turn at 10 kHz and 1.6 MHz,
+once at the corner's supply and temperature and once at the trim
+condition. The DDCCTA is its Magic extraction. The lead MIMs sit inside
+the DDCCTA, so their currents, from their schematic values, are taken out
+of the port values before the fit, and the extracted wiring beside them
+stays in the fitted capacitances. The bank, lead MIM and wiring
+capacitances are read from the netlists with the PDK's MIM model.
 ``make model-parameters`` runs the model and noise benches through signoff
 at every corner and crossing, adds the model's temperature and noise runs
 in the same folders, and writes the generated files of model/parameters.
 
 The files of model/parameters and the figures of Sections 6.3 to 6.6
 come from ``make model-parameters`` and ``make model-records`` run on
-24 December 2026 on the core of Section 4, at all eight corners and
+25 December 2026 on the design of Section 4, at all eight corners and
 crossings.
 
 6.3 Agreement with the transistors
@@ -865,9 +868,9 @@ corner's search finds, with the DDCCTA extracted. The figures of the runs
 of ``make model-parameters`` are given in the following table. The
 specification's limit on the f0 error is 2% at tt, ss_cold and ff_hot, and
 the crossings have no row. The transistor f0 of this bench differs from the
-held f0 of the trim bench in Section 4 by 0.2 to 0.5% at the same code, and
-at ss_lowres and ss_hot_lowres the two searches end one code apart (116
-here, 115 in the trim bench).
+held f0 of the trim bench in Section 4 by up to 0.6% at the same code, and
+at ff_hot and ff_hot_lowv the two searches end one code apart (109 here,
+108 in the trim bench).
 
 .. list-table::
    :header-rows: 1
@@ -880,60 +883,60 @@ here, 115 in the trim bench).
      - model Q
      - transistor Q
    * - tt
-     - 44
-     - 1.5916
+     - 49
+     - 1.5894
      - 1.5890
-     - 0.16
-     - 0.997
+     - 0.03
+     - 0.999
      - 1.000
    * - ss_cold
-     - 7
-     - 1.6433
-     - 1.6408
-     - 0.16
-     - 1.019
+     - 12
+     - 1.6342
+     - 1.6342
+     - 0.00
+     - 1.022
      - 1.022
    * - ff_hot
-     - 102
-     - 1.5393
-     - 1.5372
-     - 0.13
-     - 0.988
+     - 109
+     - 1.5307
+     - 1.5304
+     - 0.02
+     - 0.990
      - 0.989
    * - ss_lowres
-     - 116
-     - 1.6107
-     - 1.6108
-     - 0.00
-     - 0.975
+     - 122
+     - 1.6093
+     - 1.6113
+     - 0.12
+     - 0.977
      - 0.970
    * - ff_cold
-     - 0
-     - 1.6421
-     - 1.6384
-     - 0.23
-     - 1.017
-     - 1.029
+     - 5
+     - 1.6315
+     - 1.6303
+     - 0.07
+     - 1.020
+     - 1.028
    * - ff_hot_lowv
-     - 102
-     - 1.5349
-     - 1.5333
-     - 0.11
-     - 0.991
+     - 109
+     - 1.5263
+     - 1.5265
+     - 0.01
+     - 0.993
      - 0.991
    * - ss_hot
-     - 7
-     - 1.5625
-     - 1.5563
-     - 0.39
-     - 1.011
-     - 1.019
+     - 12
+     - 1.5538
+     - 1.5502
+     - 0.23
+     - 1.013
+     - 1.018
    * - ss_hot_lowres
-     - 116
-     - 1.5335
-     - 1.5323
-     - 0.08
-     - 0.977
+     - 122
+     - 1.5322
+     - 1.5328
+     - 0.04
+     - 0.979
      - 0.976
 
 The model is compared with the transistors on f0 and Q only.
@@ -943,11 +946,12 @@ The model is compared with the transistors on f0 and Q only.
 
 ``make model-records`` replays the tester's search on the model over all
 128 codes at 27 C and 1.8 V (doc/records/model_trim_replay.txt). At every
-corner and crossing the model's flag falls once with the code, and its own
-search ends on the code that the transistors' search finds. The code whose
-model f0 lies nearest 1.6 MHz differs from it by up to three codes (99
-against 102 at ff_hot and ff_hot_lowv, 113 against 116 at ss_lowres and
-ss_hot_lowres), because the search aims at the tester's phase
+corner and crossing the model's flag falls once with the code. Its own
+search ends on the code that the transistors' search finds at six of the
+eight, and one code lower at ff_hot and ff_hot_lowv (108 against 109). The
+code whose model f0 lies nearest 1.6 MHz differs from it by up to four
+codes (105 against 109 at ff_hot and ff_hot_lowv, 119 against 122 at
+ss_lowres and ss_hot_lowres), because the search aims at the tester's phase
 target, which holds the lags of the typical part. The figure below shows f0 against code
 at the trim condition, with each corner's trimmed code marked.
 
@@ -969,7 +973,7 @@ The totals are given in the following table.
      - drift at 85 C (%)
    * - tt
      - +2.14
-     - -2.87
+     - -2.86
    * - ss_cold
      - +2.19
      - -2.89
@@ -993,12 +997,11 @@ The totals are given in the following table.
      - -2.86
 
 R1 with the vcm follower's output impedance moves f0 by +1.49 to +1.54% at
--40 C and by -1.65 to -1.71% at 85 C. The OTA's gm now moves the same way,
-by +0.56 to +0.72% at -40 C and -1.23 to -1.27% at 85 C, where on the
-previous core, whose OTA fold sources sat in triode, it took back 0.78 to
-1.47% at -40 C. Every other group of parameters moves f0 by less than
-0.06%. The drift of -2.84 to -2.90% at 85 C stays inside the held-f0 row
-(Section 4). The supply is not moved in this record.
+-40 C and by -1.65 to -1.70% at 85 C. The OTA's gm moves the same way, by
++0.56 to +0.72% at -40 C and -1.23 to -1.27% at 85 C. Every other group of
+parameters moves f0 by less than 0.06%. The drift of -2.84 to -2.90% at
+85 C stays inside the held-f0 row (Section 4). The supply is not moved in
+this record.
 
 6.6 Noise by source
 -------------------
@@ -1006,9 +1009,11 @@ previous core, whose OTA fold sources sat in triode, it took back 0.78 to
 The model's lp noise by source is an estimate. The density of each source
 comes from a .noise run of its block in place with z and o held
 (model/blocks.py), and the model refers it to lp through its own
-transfer functions. The specification's noise row is judged by .noise on
-the whole filter (Section 4), and the model's root sum of squares lies
-within 0.4 uVrms of that figure at every corner and crossing. The shares
+transfer functions. R1 sits inside the DDCCTA, so its noise is part of
+the DDCCTA's current at z. The specification's noise row is judged by
+.noise on the whole filter (Section 4), and the model's root sum of
+squares lies within 0.2 uVrms of that figure at every corner and
+crossing. The shares
 from 1 kHz to 2 MHz at each corner's trimmed code
 (doc/records/model_noise.txt, written by ``make model-records``) are given
 in the following table in uVrms.
@@ -1026,35 +1031,26 @@ in the following table in uVrms.
      - ff_hot_lowv
      - ss_hot
      - ss_hot_lowres
-   * - DDCCTA, bias and x loads, at z
-     - 81.9
-     - 74.6
-     - 85.6
-     - 63.6
-     - 77.1
-     - 84.4
-     - 97.6
-     - 83.1
+   * - DDCCTA with R1 and bias, at z
+     - 85.0
+     - 77.5
+     - 88.7
+     - 66.1
+     - 80.1
+     - 87.5
+     - 101.0
+     - 86.1
    * - DDCCTA OTA, at o
-     - 79.1
-     - 73.1
-     - 81.7
-     - 62.7
-     - 75.5
-     - 81.4
-     - 92.4
-     - 79.1
-   * - R1
-     - 22.4
-     - 20.7
-     - 23.1
-     - 17.6
-     - 21.4
-     - 23.1
-     - 26.0
-     - 22.2
+     - 79.3
+     - 73.3
+     - 81.8
+     - 62.9
+     - 75.7
+     - 81.6
+     - 92.7
+     - 79.3
    * - vcm follower through R1
-     - 25.6
+     - 25.7
      - 24.3
      - 26.0
      - 20.5
@@ -1063,14 +1059,14 @@ in the following table in uVrms.
      - 30.2
      - 25.3
    * - OTA reference filter
-     - 19.7
-     - 16.3
-     - 23.0
-     - 18.7
+     - 19.6
      - 16.2
      - 23.0
-     - 20.1
-     - 23.1
+     - 18.6
+     - 16.2
+     - 23.0
+     - 20.0
+     - 23.0
    * - lp follower
      - 24.6
      - 23.4
@@ -1081,23 +1077,27 @@ in the following table in uVrms.
      - 29.3
      - 24.4
    * - model, root sum of squares
-     - 122.9
-     - 112.8
-     - 127.9
-     - 97.2
-     - 116.3
-     - 127.0
-     - 144.6
-     - 124.2
-   * - noise bench, schematic .noise
      - 123.1
-     - 113.2
+     - 113.0
      - 128.0
      - 97.3
-     - 116.7
-     - 127.2
+     - 116.5
+     - 127.1
+     - 144.8
+     - 124.4
+   * - noise bench, extracted DDCCTA .noise
+     - 123.2
+     - 113.3
+     - 127.9
+     - 97.3
+     - 116.6
+     - 127.1
      - 144.9
-     - 124.3
+     - 124.4
+
+With R1 apart, the previous records gave 81.9 and 22.4 uVrms at tt for
+the DDCCTA at z and R1, whose root sum of squares (84.9 uVrms) is the
+85.0 uVrms above.
 
 The figure below shows the density of each source at tt.
 

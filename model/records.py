@@ -40,7 +40,7 @@ GROUP_NAMES = {
     "interaction": "total less the sum of the groups",
 }
 NOISE_NAMES = {
-    "ddccta_z":     "DDCCTA with R1, bias and x loads, at z",
+    "ddccta_z":     "DDCCTA with R1 and bias, at z",
     "ddccta_o":     "DDCCTA OTA, at o",
     "vcm_follower": "vcm follower through R1",
     "reference":    "OTA reference filter",

@@ -149,9 +149,12 @@ taken out of the port values before the fit. The model bench (`signoff
 sim signoff/biquad.toml model`) compares its f0 with the whole circuit's
 .ac at the code that the corner's search finds. Its errors in the biquad
 run above were 0.029% at tt, 0.001% at ss_cold and 0.017% at ff_hot
-(limit 2%). model/parameters and the model records in doc/records were
-written on 24 December 2026 on the previous netlists and have not been
-re-run since the recut.
+(limit 2%). `make model-parameters` and `make model-records` were re-run
+on this design at all eight corners and crossings on 25 December 2026
+(model/parameters, doc/records/model_*.txt): the model's own search ends on
+the model bench's code at six of the eight and one code lower at ff_hot and
+ff_hot_lowv, f0 errors are 0.00 to 0.23%, and the model's lp noise lies
+within 0.2 uVrms of the noise bench.
 
 The planted faults are patches in tests/faults that signoff applies to a
 copy of the project, each named in a [[fault]] entry with the row that
