@@ -72,7 +72,7 @@ crossing:
 	{ echo '# written by make crossing, schematic'; for corner in $(CROSSING); do \
 	  for bench in $(BLOCKS); do \
 	    echo "== block bench $$bench at $$corner"; tools/blocksim benches/blocks/$$bench.sp $$corner 2>&1 | \
-	    grep -E '^[a-z_0-9]+ *= *[-0-9.e+]+' || echo "$$bench at $$corner: no figures"; \
+	    grep -E '(^|[ ,] *)[a-z_0-9]+ *= *[-0-9.e+]+' || echo "$$bench at $$corner: no figures"; \
 	  done; \
 	  for bench in $(WHOLE); do \
 	    echo "== whole filter $$bench at $$corner"; tools/topsim $$bench $$corner 2>&1 || echo "$$bench at $$corner: failed"; \

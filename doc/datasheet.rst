@@ -372,8 +372,8 @@ these samples and not with margin. The 250 mV THD row is the input range
 of Section 4.4.
 
 THD at ss_cold over 8 fixed-seed mismatch samples (``make thd-mismatch``,
-DDCCTA extracted, the other blocks on the schematic) was 0.50 to 0.64% on
-the previous core, and has not been re-run on this one.
+DDCCTA extracted, the other blocks on the schematic) was 0.57 to 0.64% in
+the run of 25 December 2026.
 
 4.2 Crossings
 -------------

@@ -138,9 +138,12 @@ the corner's own supplies, and vdd at 1.98 V with vccd at 0 V or at
 
 The largest input for 1% lp THD at 500 kHz is recorded by `make
 input-range` in doc/records/input_range.txt. THD at ss_cold over 8
-fixed-seed mismatch samples (`make thd-mismatch`, extracted DDCCTA) was
-0.50 to 0.64% on the landed core of the previous revision; it has not been
-re-run on this core.
+fixed-seed mismatch samples (`make thd-mismatch`, extracted DDCCTA, run
+on 25 December 2026) was 0.57 to 0.64%. `make crossing` re-ran every block
+and whole-filter bench at the five crossings on the schematic on the same
+day (doc/records/crossing.txt), and the offset probe's record
+(doc/records/offset_shares.txt, schematic) predicts an lp offset sigma of
+5.96 mV at tt.
 
 The Python model in model/ takes its parameters from a port run of the
 core in place at the same corner (model/blocks.py) and its capacitors from
