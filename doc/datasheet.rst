@@ -1241,7 +1241,7 @@ in the following table.
      -
    * - wiring capacitance (fF)
      -
-     - 3710
+     - 3707
      -
      -
    * - X-loop phase margin of the extracted cell alone (deg)

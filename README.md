@@ -212,7 +212,7 @@ on the cell, with R1 returned through r1_return.
 | DRC violations, KLayout deck and Magic full rules | 0 | 0 | | |
 | LVS against ip/ddccta.sp | match | match | | |
 | area (um2) | | 101745 | | |
-| wiring capacitance (fF) | | 3710 | | |
+| wiring capacitance (fF) | | 3707 | | |
 | X-loop phase margin, extracted (deg) | 55 | 70.3 | 70.9 | 67.1 |
 
 The area grew from 45529 to 99463 um2 with the margins work, and to
@@ -282,11 +282,12 @@ margin, noise aim, input range, power-down and the bank's ends); the
 mismatch rows (f0 and offset over 8 samples) are written in each.
 signoff/ddccta.toml signs off the drawn DDCCTA.
 
-On this machine (8 cores) `.ci/run` took 11 min 18 s on a clean clone in
-the run of 24 December 2026, of which about 6 min for the biquad
-configuration (faults included) and 5 min for the crossing configuration.
-Restricted to two cores, the run before the last change to the trim bench
-took 31 min 55 s.
+On this machine (8 cores) `.ci/run` took 14 min 49 s on a clean clone
+with an empty HOME in the run of 25 December 2026, of which about 7 min for
+the biquad configuration (faults included) and 7 min for the crossing
+configuration. It was not run restricted to two cores on this design; the
+last such run, on 24 December 2026 before the power-down benches and the
+input-range row were added, took 27 min 24 s.
 
 The noise, THD, stability, supply-rejection and offset decks find the
 corner's code themselves before their analysis. Each runs the tester's
