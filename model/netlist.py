@@ -143,7 +143,8 @@ def pair(netlist_text, kit):
 
 def bank(netlist_text, kit):
     """The bank that C1 and C2 share; the model holds one for both."""
-    first, second = (pair(netlist_text, kit)[bank] for bank in BANKS)
+    banks = pair(netlist_text, kit)
+    first, second = (banks[bank] for bank in BANKS)
     values = [first[0]] + [bit[key] for bit in first[1] for key in ("mim", "plate")]
     others = [second[0]] + [bit[key] for bit in second[1] for key in ("mim", "plate")]
     if any(abs(one - other) > 1e-6 * abs(one) for one, other in zip(values, others)):
