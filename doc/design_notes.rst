@@ -1235,3 +1235,15 @@ to check that the checkerboard rule catches it. The move also changed the
 banks' unit counts, so the count check failed first and the checkerboard
 check never ran. The test now swaps two units of the same bit between the
 banks, which only the checkerboard check can catch.
+
+9.11 Block figures missed by the crossing record
+------------------------------------------------
+
+The first ``make crossing`` after the recut recorded "no figures" for
+benches/blocks/midrail_off.sp at all five crossings. The bench prints
+each leaf's branch currents several to a line (bp vdd_pa = ... fold_pa =
+...), and the record kept only lines that begin with a figure. The
+Makefile's pattern now also takes a figure after a space or comma, and the
+record was rewritten (25 December 2026, schematic). The wider pattern also
+keeps the bias_startup bench's failed "th_slow" measure lines, which the
+bench leaves to its own fallback and which were there before.
