@@ -136,6 +136,40 @@ def phase_margin(freq, gain):
     return 180 + phase, ugf
 
 
+def double_injection(v_drive, v_load, i_load):
+    """Loop gain at a break, from Middlebrook's voltage and current injections.
+
+    The break holds a 0 V source from the driving side to the loaded side
+    and a current source into the driving side, each set to AC 1 in its own
+    run. v_drive and v_load are the two sides in the voltage run, i_load the
+    current through the 0 V source in the current run. Both loadings stay
+    in place, so a low-impedance load or a soft driver reads true.
+    """
+    v_drive, v_load, i_load = (np.asarray(value, complex) for value in (v_drive, v_load, i_load))
+    if not v_drive.shape == v_load.shape == i_load.shape:
+        raise MeasureError("injection runs of different lengths")
+    if np.any(~np.isfinite(v_drive)) or np.any(~np.isfinite(v_load)) or np.any(~np.isfinite(i_load)):
+        raise MeasureError("injection runs hold values that are not finite")
+    if np.any(v_load == 0) or np.any(i_load == 0):
+        raise MeasureError("no signal reached the loaded side of the break")
+    voltage_ratio = -v_drive / v_load
+    current_ratio = (1 - i_load) / i_load
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def loop_gain_from_runs(voltage_path, current_path):
+    """Frequencies and loop gain of one break, from the wrdata files of its two runs.
+
+    The voltage run holds v(driving side) and v(loaded side), the current
+    run the current through the break's 0 V source.
+    """
+    freq, (v_drive, v_load) = read_complex(voltage_path, 2)
+    current_freq, (i_load,) = read_complex(current_path, 1)
+    if current_freq.shape != freq.shape or not np.allclose(current_freq, freq):
+        raise MeasureError(f"{current_path}: not the sweep of {voltage_path}")
+    return freq, double_injection(v_drive, v_load, i_load)
+
+
 def worst(figures):
     """Smallest of named figures, with its name; a missing figure fails."""
     if not figures:

@@ -15,17 +15,16 @@ SETTLE_BAND = 0.01
 SETTLE_LIMIT = 4e-6
 
 
+def loop_gain(run, loop):
+    return measure.loop_gain_from_runs(run / f"stability_{loop}_voltage.data",
+                                       run / f"stability_{loop}_current.data")
+
+
 def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
-    freq, gains = measure.read_complex(run / "stability_outputs.data", 3)
-    margins = {}
-    for name, gain in zip(("lp", "bp", "hp"), gains):
-        margins[name] = measure.phase_margin(freq, gain)
-    freq, (gain,) = measure.read_complex(run / "stability_vcm.data", 1)
-    margins["vcm"] = measure.phase_margin(freq, gain)
-    freq, (gain,) = measure.read_complex(run / "stability_xloop.data", 1)
-    xloop = measure.phase_margin(freq, gain)
+    margins = {name: measure.phase_margin(*loop_gain(run, name)) for name in ("lp", "bp", "hp", "vcm")}
+    xloop = measure.phase_margin(*loop_gain(run, "x"))
 
     for name, (margin, ugf) in margins.items():
         print(f"{name} follower: {margin:.1f} deg at {ugf / 1e6:.1f} MHz")

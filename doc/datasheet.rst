@@ -54,7 +54,9 @@ Every block is a leaf of its own: ddccta, cap_pair, follower_bp,
 follower_lp, follower_hp, midrail and bias. The DDCCTA is drawn in Magic
 from the PDK's device generators. The other leaves are schematics with
 junction areas and estimated wire loads, and the code buffers and the
-level buffer are the PDK's standard cells.
+level buffer are the PDK's standard cells. Each follower, the vcm follower
+included, brings its feedback input out as a sense pin, which the top
+level ties to its output.
 
 2. Pins
 =======
@@ -74,8 +76,8 @@ with the voltage range over which each is specified.
      - input
      - 0.65 to 1.15
      - filter input, drives y1 of the DDCCTA. 0.9 V +/-0.25 V is the input
-       range of Section 4.4, and 150 mV peak is the specification's THD
-       level.
+       range of Section 4.4, which holds for tones at 500 kHz only, and
+       150 mV peak is the specification's THD level.
    * - vcm
      - input
      - 0.9
@@ -174,15 +176,17 @@ The trim is made at 27 C and 1.8 V on every part.
 4. Electrical characteristics
 =============================
 
-The figures of this section come from one run each of ``signoff run
-signoff/biquad.toml`` (corners) and ``signoff run signoff/crossing.toml``
-(crossings) on 25 December 2026. In both, the DDCCTA is simulated from its
+The figures of this section come from one ``signoff sim`` run of every
+bench of signoff/biquad.toml (corners) and of signoff/crossing.toml
+(crossings) on 25 December 2026, after the loop-margin change of
+tekra-biquad design notes, Section 10. In both, the DDCCTA is simulated from its
 Magic extraction and the bias, cap_pair, followers, midrail and code
 buffers from their schematics. signoff labels these runs "on the
 schematic", because not every block is drawn. Only a run whose last line
 reads SIGNOFF PASS is signed off; both configurations end SIGNOFF OPEN,
 with the rows that miss (the 250 mV THD row at ss_cold, ff_cold and
-ss_hot_lowres, and the noise aim at ss_hot) in signoff/pending. The limits
+ss_hot_lowres, the noise aim at ss_hot, and the offset row by one sample
+at every corner and crossing) in signoff/pending. The limits
 are the specification's, except for rows marked "project", which are the
 project's own figures as an ADC front end. At each corner the code is found
 at 27 C and 1.8 V and then held at the corner's supply and temperature. The
@@ -224,54 +228,54 @@ low). Their figures are given in the following table.
      - 1 max
      - 0
      - 0
-     - 1
+     - 0
      - met
    * - f0 at the trim condition (MHz)
      - 1.576 to 1.624
-     - 1.5944
-     - 1.6060
-     - 1.5837
+     - 1.5937
+     - 1.6057
+     - 1.5830
      - met
    * - f0 at the corner, code held (MHz)
      - 1.52 to 1.68
-     - 1.5944
+     - 1.5937
      - 1.6425
-     - 1.5397
+     - 1.5389
      - met
    * - f0 over 8 fixed-seed mismatch samples, code held (MHz)
      - 1.52 to 1.68
-     - 1.5883 to 1.6019
-     - 1.6376 to 1.6525
-     - 1.5352 to 1.5398
+     - 1.5899 to 1.5992
+     - 1.6404 to 1.6575
+     - 1.5350 to 1.5416
      - met
    * - Q at the corner
      - 0.85 to 1.15
-     - 0.990
-     - 1.008
-     - 0.983
+     - 0.987
+     - 1.004
+     - 0.980
      - met
    * - Q over 8 fixed-seed mismatch samples
      - 0.85 to 1.15
-     - 0.979 to 1.006
-     - 0.999 to 1.033
-     - 0.971 to 0.998
+     - 0.977 to 0.999
+     - 0.996 to 1.016
+     - 0.971 to 0.991
      - met
    * - f0 spread from 1.62 to 1.98 V, code held (%), project
      - 0.6 max
-     - 0.188
-     - 0.097
-     - 0.239
+     - 0.183
+     - 0.084
+     - 0.237
      - met
    * - lp noise, 1 kHz to 2 MHz (uVrms)
      - 150 max
-     - 123.2
-     - 113.3
+     - 123.1
+     - 113.1
      - 127.9
      - met
    * - lp noise, project aim (uVrms)
      - 135 max
-     - 123.2
-     - 113.3
+     - 123.1
+     - 113.1
      - 127.9
      - met
    * - lp noise at tt, stretch goal (uVrms)
@@ -283,33 +287,33 @@ low). Their figures are given in the following table.
    * - lp THD, 150 mV peak at 500 kHz (%)
      - 1.0 max
      - 0.414
-     - 0.587
+     - 0.586
      - 0.284
      - met
    * - lp THD, 250 mV peak at 500 kHz (%), project
      - 1.0 max
-     - 0.622
-     - 1.084
+     - 0.621
+     - 1.083
      - 0.372
      - missed at ss_cold, pending
    * - rejection from vdd to lp at 100 kHz (dB), project
      - 40 min
-     - 55.8
-     - 55.3
-     - 55.1
+     - 55.5
+     - 54.9
+     - 54.8
      - met
    * - rejection from vdd to lp at 1.6 MHz (dB), project
      - 30 min
-     - 34.4
-     - 32.8
-     - 35.8
+     - 33.6
+     - 32.0
+     - 35.0
      - met
    * - lp offset, vin at 0.9 V, 8 fixed-seed mismatch samples (mV), project
      - -10 to 10
-     - -5.5 to 5.0
-     - -5.1 to 6.1
-     - -5.8 to 4.0
-     - met
+     - -12.6 to 1.2
+     - -10.5 to 1.9
+     - -14.7 to 0.8
+     - missed by one sample at each, pending
    * - smallest Vds - Vdsat on the gm path at 1.62 V, -40 and 85 C (mV), project
      - 50 min
      - 57.3
@@ -318,21 +322,21 @@ low). Their figures are given in the following table.
      - met
    * - worst follower phase margin (deg)
      - 55 min
-     - 70.2
-     - 69.4
-     - 66.7
+     - 68.3
+     - 68.4
+     - 64.9
      - met
    * - X-loop phase margin in place (deg)
      - 55 min
-     - 67.2
-     - 65.1
-     - 66.3
+     - 66.7
+     - 65.4
+     - 65.0
      - met
    * - bias settling after a 1 us or 100 us supply ramp, en high (us)
      - 20 max
      - 0.95
      - 1.23
-     - 0.69
+     - 0.79
      - met
    * - current from vdd and vccd with en low (uA), project
      - 1 max at tt, 10 max
@@ -342,15 +346,16 @@ low). Their figures are given in the following table.
      - met
    * - current with en low, vdd 1.98 V, vccd 0 or 1.62 V (uA), project
      - 10 max
-     - 0.0020
+     - 0.0017
      - 0.0007
      - 0.0077
      - met
-   * - wake, en rising to lp within 1 mV (us), project
+   * - first wake, en rising 5 us after the supply ramp, to lp within 1 mV
+       of its value at 46 us (us), project
      - 10 max
-     - 1.78
-     - 2.44
-     - 1.44
+     - 1.77
+     - 2.43
+     - 1.41
      - met
    * - idle power from both supplies (mW)
      - 1.2 max
@@ -360,20 +365,26 @@ low). Their figures are given in the following table.
      - met
 
 Noise is integrated by ``.noise`` over the lp output. The stretch goal of
-80 uVrms is missed at 123.2 uVrms and gates nothing. The noise groups and
+80 uVrms is missed at 123.1 uVrms and gates nothing. The noise groups and
 the hand budgets are recorded in tekra-biquad design notes, Sections 2.10
 and 8.5. Power and the stretch goal are specified at tt only. The
 project's aim for f0 under mismatch is within +/-4% of 1.6 MHz at every
-sample; it is missed at ff_hot by two samples, down to 1.5352 MHz
-(-4.05%). Rejection is read at lp with 1 V of AC on vdd, vin and vcm held.
+sample; it is missed at ff_hot by three samples, down to 1.5350 MHz
+(-4.06%). Rejection is read at lp with 1 V of AC on vdd, vin and vcm held.
 The offset is lp minus vin with vin at 0.9 V DC. Its sigma is about 6 mV
-(tekra-biquad design notes, Sections 8.6 and 9.2), so the row is met by
-these samples and not with margin. The 250 mV THD row is the input range
-of Section 4.4.
+(tekra-biquad design notes, Sections 8.6 and 9.2), so whether the row is
+met depends on the draws of its 8 samples. In these runs sample 5 misses
+at every corner and crossing (-10.4 to -14.7 mV), and the row stands in
+signoff/pending. The 250 mV THD row is the input range of Section 4.4.
+Both phase margins are read from the loop gain by double injection at the
+break, a 0 V source in series and a current source into the driving side,
+so that both sides keep their loading. The X loop is opened between x and
+xs with y2 and y3 held at AC ground, and each follower at its sense pin in
+the whole filter.
 
 THD at ss_cold over 8 fixed-seed mismatch samples (``make thd-mismatch``,
-DDCCTA extracted, the other blocks on the schematic) was 0.57 to 0.64% in
-the run of 25 December 2026.
+DDCCTA extracted, the other blocks on the schematic) was 0.53 to 0.66% in
+the run of 25 December 2026, after the loop-margin change.
 
 4.2 Crossings
 -------------
@@ -417,98 +428,98 @@ Their figures are given in the following table.
      - 1 max
      - 0
      - 0
-     - 1
+     - 0
      - 0
      - 0
      - met
    * - f0 at the trim condition (MHz)
      - 1.576 to 1.624
-     - 1.5849
-     - 1.5999
-     - 1.5838
-     - 1.6060
-     - 1.5849
+     - 1.5842
+     - 1.5995
+     - 1.5830
+     - 1.6057
+     - 1.5842
      - met
    * - f0 at the crossing, code held (MHz)
      - 1.52 to 1.68
-     - 1.6153
-     - 1.6381
-     - 1.5361
-     - 1.5575
-     - 1.5364
+     - 1.6146
+     - 1.6377
+     - 1.5353
+     - 1.5571
+     - 1.5356
      - met
    * - f0 over 8 fixed-seed mismatch samples (MHz)
      - 1.52 to 1.68
-     - 1.6089 to 1.6195
-     - 1.6328 to 1.6545
-     - 1.5316 to 1.5370
-     - 1.5538 to 1.5677
-     - 1.5324 to 1.5393
+     - 1.6108 to 1.6193
+     - 1.6369 to 1.6514
+     - 1.5313 to 1.5379
+     - 1.5534 to 1.5674
+     - 1.5303 to 1.5397
      - met
    * - Q at the crossing
      - 0.85 to 1.15
-     - 0.963
-     - 1.016
-     - 0.984
-     - 1.005
-     - 0.969
+     - 0.961
+     - 1.012
+     - 0.982
+     - 1.002
+     - 0.967
      - met
    * - f0 spread from 1.62 to 1.98 V (%), project
      - 0.6 max
-     - 0.358
-     - 0.145
-     - 0.239
-     - 0.078
-     - 0.276
+     - 0.354
+     - 0.133
+     - 0.237
+     - 0.073
+     - 0.274
      - met
    * - lp noise, 1 kHz to 2 MHz (uVrms)
      - 150 max
      - 97.3
-     - 116.6
+     - 116.5
      - 127.1
-     - 144.9
-     - 124.4
+     - 144.7
+     - 124.3
      - met
    * - lp noise, project aim (uVrms)
      - 135 max
      - 97.3
-     - 116.6
+     - 116.5
      - 127.1
-     - 144.9
-     - 124.4
+     - 144.7
+     - 124.3
      - missed at ss_hot, pending
    * - lp THD, 250 mV peak at 500 kHz (%), project
      - 1.0 max
      - 0.510
-     - 1.368
+     - 1.367
      - 0.342
      - 0.331
-     - 1.102
+     - 1.101
      - missed at ff_cold and ss_hot_lowres, pending
    * - rejection from vdd to lp at 100 kHz (dB), project
      - 40 min
-     - 55.3
-     - 56.1
-     - 55.7
-     - 56.1
-     - 58.4
+     - 55.0
+     - 55.6
+     - 55.4
+     - 55.6
+     - 57.9
      - met
    * - rejection from vdd to lp at 1.6 MHz (dB), project
      - 30 min
-     - 35.5
-     - 32.9
+     - 34.8
+     - 32.1
+     - 34.6
+     - 32.5
      - 35.4
-     - 33.2
-     - 36.2
      - met
    * - lp offset, 8 fixed-seed mismatch samples (mV), project
      - -10 to 10
-     - -5.1 to 5.8
-     - -5.2 to 5.6
-     - -5.8 to 4.7
-     - -5.7 to 5.0
-     - -5.7 to 4.6
-     - met
+     - -10.4 to 2.1
+     - -12.1 to 0.6
+     - -13.7 to 1.8
+     - -13.3 to 1.5
+     - -13.3 to 1.7
+     - missed by one sample at each, pending
    * - smallest Vds - Vdsat on the gm path (mV), project
      - 50 min
      - 53.8
@@ -519,51 +530,53 @@ Their figures are given in the following table.
      - met
    * - worst follower phase margin (deg)
      - 55 min
-     - 60.2
-     - 73.9
-     - 67.1
-     - 72.6
+     - 58.3
+     - 72.5
      - 64.8
+     - 70.3
+     - 62.8
      - met
    * - X-loop phase margin in place (deg)
      - 55 min
-     - 58.5
-     - 71.0
-     - 63.3
+     - 57.9
+     - 70.6
+     - 61.9
      - 69.4
-     - 62.8
+     - 61.9
      - met
    * - current from vdd and vccd with en low (uA), project
      - 10 max
      - 0.0004
      - 0.0008
-     - 0.0069
-     - 0.0041
-     - 0.0041
+     - 0.0068
+     - 0.0040
+     - 0.0040
      - met
    * - current with en low, vdd 1.98 V, vccd 0 or 1.62 V (uA), project
      - 10 max
      - 0.0007
      - 0.0008
      - 0.0077
-     - 0.0050
+     - 0.0049
      - 0.0049
      - met
-   * - wake, en rising to lp within 1 mV (us), project
+   * - first wake, en rising 5 us after the supply ramp, to lp within 1 mV
+       of its value at 46 us (us), project
      - 10 max
      - 1.64
      - 2.07
-     - 1.54
-     - 2.30
+     - 1.89
+     - 2.28
      - 1.59
      - met
 
 The project's aim for f0 under mismatch, +/-4%, is missed at ff_hot_lowv
-by seven samples, down to 1.5316 MHz (-4.28%), and at ss_hot_lowres by five,
-down to 1.5324 MHz (-4.23%). The 150 mV THD row, start-up and power are
-not rows of the crossing configuration. The block and whole-filter benches were run
-once at the crossings on the schematic by ``make crossing``, and their
-output is recorded in doc/records/crossing.txt.
+by six samples, down to 1.5313 MHz (-4.29%), and at ss_hot_lowres by four,
+down to 1.5303 MHz (-4.36%). The 150 mV THD row, start-up and power are
+not rows of the crossing configuration. The block and whole-filter benches
+were run once at the crossings on the schematic by ``make crossing``
+before the loop-margin change, and their output is recorded in
+doc/records/crossing.txt. That record was not re-run after the change.
 
 4.3 Power-down
 --------------
@@ -572,11 +585,12 @@ With en low every analog leaf is off and draws only leakage. The bias's
 pfet gates go to vdd and its nfet gates to vss, its start-up is opened in
 series and its internal node clamped, every follower's output stage is
 off so that lp, bp and hp are high impedance, and the vcm follower is off.
-A pass gate across the 2 MOhm of the reference filter closes, so that
-vcm_rc follows the vcm pin and a wake does not wait for the filter's
-20 us time constant. trim_search and the code buffers stay on vccd and
-hold the code. A keeper on en, on only while the filter is off, draws
-nothing while en is driven high and holds en low when vccd is down.
+A pass gate across the 2 MOhm of the reference filter closes and ties
+vcm_rc to the vcm pin, so that the first wake after power-on does not wait
+for the filter's 20 us time constant. trim_search and the code buffers stay
+on vccd and hold the code. A keeper on en, on only while the filter is
+off, draws nothing while en is driven high and holds en low when vccd is
+down.
 
 The power-down figures of the runs of Section 4 are given in the
 following table. The current is taken after a 1 us supply ramp with en
@@ -608,19 +622,22 @@ at 1.98 V with vccd at 0 V or 1.62 V, at every corner and crossing.
      -
      - 0.0006
      -
-   * - wake, en rising 5 us after the ramp to lp within 1 mV, vin at 1.0 V (us)
+   * - first wake, en rising 5 us after the supply ramp, to lp within 1 mV
+       of its value at 46 us, vin at 1.0 V (us)
      - 10 max
-     - 2.44 (ss_cold)
-     - 1.44 to 2.44
+     - 2.43 (ss_cold)
+     - 1.41 to 2.43
    * - power-on with en high, vdd at 90% to lp within 1 mV (us)
      -
      - 171 (ff_cold)
-     - 69 to 171
+     - 68 to 171
 
 A power-on with en already high waits for vcm_rc to charge through the
-2 MOhm, so en should be held low until vdd and vcm have settled; the wake
-then takes under 2.5 us. The off-current budget by branch is in tekra-biquad
-design notes, Section 9.1. The planted fault that leaves the start-up
+2 MOhm, so en should be held low until vdd and vcm have settled. A wake
+after the filter has run and been powered down fails the 10 us row,
+because vcm_rc returns to vcm with the reference filter's 20 us time
+constant. The off-current budget by branch is in tekra-biquad design
+notes, Section 9.1. The planted fault that leaves the start-up
 active in power-down raises the off current to 1.5 to 3.6 mA (2.97 mA at tt) and is
 caught by the off-current row.
 
@@ -633,7 +650,9 @@ every corner and crossing, one transient each. ``make input-range`` finds
 the amplitude at 1% by seven bisection steps between 100 and 500 mV peak
 at each corner and writes doc/records/input_range.txt, failed runs
 included. Its figures (25 December 2026, DDCCTA extracted, the other
-leaves on the schematic) are given in the following table.
+leaves on the schematic) come from before the loop-margin change and were
+not re-run after it. The THD at 250 mV comes from the runs of Section 4.
+Both are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -645,11 +664,11 @@ leaves on the schematic) are given in the following table.
      - 250 mV row
    * - tt
      - 359
-     - 0.622
+     - 0.621
      - met
    * - ss_cold
      - 237
-     - 1.084
+     - 1.083
      - missed
    * - ff_hot
      - 355
@@ -661,7 +680,7 @@ leaves on the schematic) are given in the following table.
      - met
    * - ff_cold
      - 205
-     - 1.368
+     - 1.367
      - missed
    * - ff_hot_lowv
      - 425
@@ -673,7 +692,7 @@ leaves on the schematic) are given in the following table.
      - met
    * - ss_hot_lowres
      - 244
-     - 1.102
+     - 1.101
      - missed
 
 The distortion is mostly second harmonic and comes from the two DDCC
@@ -683,6 +702,13 @@ Section 9.4: each either broke the 150 uVrms noise row at ss_hot or the
 1.2 mW power row at tt, or did not bring ff_cold under 1%. The row stands
 open in signoff/pending at ss_cold, ff_cold and ss_hot_lowres.
 
+The input range holds for tones at 500 kHz. Tones of 250 mV peak at f0
+and above, or out of band, fail, because the DDCC fold starves on one
+half-cycle when y1 - y2 carries most of the tone. lp then distorts and its
+DC level moves, and at ss_cold the response breaks up. At -40 C and 1.62 V
+a 150 mV tone at 5 MHz already moves lp's DC level, and at ss_cold a
+150 mV tone at f0 exceeds 1% THD.
+
 5. Trim procedure
 =================
 
@@ -690,11 +716,13 @@ open in signoff/pending at ss_cold, ff_cold and ss_hot_lowres.
 ------------
 
 The part is trimmed once on the production tester at 27 C and 1.8 V. The
-tester drives a 1.6 MHz sine about 0.9 V into vin through its pad path and
-runs trim_search on its own clock. It raises rst_n, drops it and releases
-it, so that the asynchronous reset sees a falling edge. It raises start
-after the first rising clock edge that follows the reset, because
-trim_search takes start only on a 0-to-1 change seen while it is not busy.
+tester drives a 1.6 MHz sine of 50 mV peak about 0.9 V into vin through its
+pad path (50 Ohm source, then 500 Ohm into 5 pF at vin) and runs
+trim_search on its own clock. A larger drive makes bp lag and moves the
+code. The tester raises rst_n, drops it and releases it, so that the
+asynchronous reset sees a falling edge. It raises start after the first
+rising clock edge that follows the reset, because trim_search takes start
+only on a 0-to-1 change seen while it is not busy.
 The next edge sets the code to 64, and each of the seven edges after it
 decides one bit, MSB first. done rises with the seventh decision. Code and
 done then hold until the next accepted start, even if start stays high,
@@ -719,13 +747,13 @@ are given in the following table.
    * - term
      - value (mrad)
    * - lag of the bp follower at f0
-     - 31.6
+     - 47.8
    * - remainder of the core's lag after the lead MIMs
      - 0.7
    * - half a code step
      - 7.2
    * - phase target of bp against vin
-     - -39.5
+     - -55.7
 
 5.3 trim_search
 ---------------
@@ -807,9 +835,9 @@ signoff/biquad.toml trim --corner tt --samples 0``, written by
 doc/datasheet_plots.py from the run's trim_code.data. The whole circuit is
 simulated on transistors in ngspice with the DDCCTA extracted, and
 trim_search runs in Icarus Verilog through d_cosim. The tester is the
-model of benches/tester.sp, with a 50 mV peak drive through 500 Ohm into
-5 pF. The search ends on the tt code of Section 4.1, and the run gives the
-same f0 at the trim condition, f0 at the corner and Q as that table.
+model of benches/tester.sp, with the drive of Section 5.1. The search ends
+on the tt code of Section 4.1, and the run gives the same f0 at the trim
+condition, f0 at the corner and Q as that table.
 
 .. image:: datasheet_trim.png
    :alt: trim code against time in the trim run at tt
@@ -868,9 +896,8 @@ corner's search finds, with the DDCCTA extracted. The figures of the runs
 of ``make model-parameters`` are given in the following table. The
 specification's limit on the f0 error is 2% at tt, ss_cold and ff_hot, and
 the crossings have no row. The transistor f0 of this bench differs from the
-held f0 of the trim bench in Section 4 by up to 0.6% at the same code, and
-at ff_hot and ff_hot_lowv the two searches end one code apart (109 here,
-108 in the trim bench).
+held f0 of the trim bench in Section 4 by up to 0.5% at the same code, and
+the two searches end on the same code at every corner and crossing.
 
 .. list-table::
    :header-rows: 1
@@ -884,60 +911,60 @@ at ff_hot and ff_hot_lowv the two searches end one code apart (109 here,
      - transistor Q
    * - tt
      - 49
-     - 1.5894
-     - 1.5890
-     - 0.03
-     - 0.999
-     - 1.000
+     - 1.5871
+     - 1.5883
+     - 0.08
+     - 0.998
+     - 0.997
    * - ss_cold
      - 12
-     - 1.6342
-     - 1.6342
-     - 0.00
-     - 1.022
-     - 1.022
+     - 1.6316
+     - 1.6341
+     - 0.15
+     - 1.021
+     - 1.018
    * - ff_hot
-     - 109
-     - 1.5307
-     - 1.5304
-     - 0.02
-     - 0.990
+     - 108
+     - 1.5346
+     - 1.5356
+     - 0.06
      - 0.989
+     - 0.987
    * - ss_lowres
      - 122
-     - 1.6093
-     - 1.6113
-     - 0.12
-     - 0.977
-     - 0.970
+     - 1.6073
+     - 1.6106
+     - 0.21
+     - 0.976
+     - 0.968
    * - ff_cold
      - 5
-     - 1.6315
-     - 1.6303
+     - 1.6288
+     - 1.6299
      - 0.07
-     - 1.020
-     - 1.028
+     - 1.019
+     - 1.025
    * - ff_hot_lowv
-     - 109
-     - 1.5263
-     - 1.5265
-     - 0.01
-     - 0.993
-     - 0.991
+     - 108
+     - 1.5303
+     - 1.5317
+     - 0.09
+     - 0.992
+     - 0.989
    * - ss_hot
      - 12
-     - 1.5538
-     - 1.5502
-     - 0.23
-     - 1.013
-     - 1.018
+     - 1.5514
+     - 1.5499
+     - 0.10
+     - 1.012
+     - 1.015
    * - ss_hot_lowres
      - 122
-     - 1.5322
-     - 1.5328
-     - 0.04
-     - 0.979
-     - 0.976
+     - 1.5303
+     - 1.5321
+     - 0.12
+     - 0.978
+     - 0.973
 
 The model is compared with the transistors on f0 and Q only.
 
@@ -947,11 +974,11 @@ The model is compared with the transistors on f0 and Q only.
 ``make model-records`` replays the tester's search on the model over all
 128 codes at 27 C and 1.8 V (doc/records/model_trim_replay.txt). At every
 corner and crossing the model's flag falls once with the code. Its own
-search ends on the code that the transistors' search finds at six of the
-eight, and one code lower at ff_hot and ff_hot_lowv (108 against 109). The
-code whose model f0 lies nearest 1.6 MHz differs from it by up to four
-codes (105 against 109 at ff_hot and ff_hot_lowv, 119 against 122 at
-ss_lowres and ss_hot_lowres), because the search aims at the tester's phase
+search ends on the code that the transistors' search finds at seven of the
+eight, and one code lower at ff_cold (4 against 5). The code whose model
+f0 lies nearest 1.6 MHz differs from it by up to four codes (104 against
+108 at ff_hot and ff_hot_lowv, 118 against 122 at ss_lowres and
+ss_hot_lowres), because the search aims at the tester's phase
 target, which holds the lags of the typical part. The figure below shows f0 against code
 at the trim condition, with each corner's trimmed code marked.
 
@@ -1032,25 +1059,25 @@ in the following table in uVrms.
      - ss_hot
      - ss_hot_lowres
    * - DDCCTA with R1 and bias, at z
-     - 85.0
-     - 77.5
+     - 84.9
+     - 77.4
      - 88.7
-     - 66.1
-     - 80.1
+     - 66.0
+     - 80.0
      - 87.5
-     - 101.0
-     - 86.1
+     - 100.9
+     - 86.0
    * - DDCCTA OTA, at o
-     - 79.3
-     - 73.3
+     - 79.2
+     - 73.2
      - 81.8
-     - 62.9
-     - 75.7
+     - 62.8
+     - 75.6
      - 81.6
-     - 92.7
+     - 92.6
      - 79.3
    * - vcm follower through R1
-     - 25.7
+     - 25.6
      - 24.3
      - 26.0
      - 20.5
@@ -1077,27 +1104,27 @@ in the following table in uVrms.
      - 29.3
      - 24.4
    * - model, root sum of squares
-     - 123.1
-     - 113.0
+     - 123.0
+     - 112.9
      - 128.0
+     - 97.3
+     - 116.4
+     - 127.1
+     - 144.7
+     - 124.3
+   * - noise bench, extracted DDCCTA .noise
+     - 123.1
+     - 113.1
+     - 127.9
      - 97.3
      - 116.5
      - 127.1
-     - 144.8
-     - 124.4
-   * - noise bench, extracted DDCCTA .noise
-     - 123.2
-     - 113.3
-     - 127.9
-     - 97.3
-     - 116.6
-     - 127.1
-     - 144.9
-     - 124.4
+     - 144.7
+     - 124.3
 
-With R1 apart, the previous records gave 81.9 and 22.4 uVrms at tt for
-the DDCCTA at z and R1, whose root sum of squares (84.9 uVrms) is the
-85.0 uVrms above.
+With R1 apart, the records before R1 moved into the core gave 81.9 and
+22.4 uVrms at tt for the DDCCTA at z and R1, whose root sum of squares
+(84.9 uVrms) is the 84.9 uVrms above.
 
 The figure below shows the density of each source at tt.
 
@@ -1236,19 +1263,20 @@ in the following table.
      -
    * - area (um2)
      -
-     - 101745
+     - 102760
      -
      -
    * - wiring capacitance (fF)
      -
-     - 3707
+     - 3855
      -
      -
-   * - X-loop phase margin of the extracted cell alone (deg)
+   * - X-loop phase margin of the extracted cell alone, double injection
+       at the xs break (deg)
      - 55 min
-     - 70.3
-     - 70.9
-     - 67.1
+     - 72.5
+     - 71.0
+     - 69.3
 
 The plot below is written by doc/layout_plot.py from build/layout/ddccta.gds
 (``make layout-plot``). Labels, markers and implants are hidden.

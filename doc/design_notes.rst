@@ -54,7 +54,7 @@ tester nulls. The X loop was made faster (Section 2.6).
 -----------------------------------------
 
 With the X loop at 34 MHz the trim still landed at 1.636 MHz. The lag of x
-behind y1 at 1.6 MHz goes as 1 / |T(f0)| and not as the crossover, so about
+behind y1 at 1.6 MHz goes as 1 / \|T(f0)\| and not as the crossover, so about
 2.5 deg remained at the BP node. The tester's phase target now holds the
 core's lag beside the follower's, both characterised on the typical part
 from the phase of bp against vin at the trimmed peak, which every trim run
@@ -1247,3 +1247,99 @@ Makefile's pattern now also takes a figure after a space or comma, and the
 record was rewritten (25 December 2026, schematic). The wider pattern also
 keeps the bias_startup bench's failed "th_slow" measure lines, which the
 bench leaves to its own fallback and which were there before.
+
+10. Loop margins at the low-supply crossings
+============================================
+
+10.1 Loop gains read without the break's load
+---------------------------------------------
+
+The stability bench read the X loop as -v(x)/v(xs) with the loop opened
+by 1 GH and 1 F, so nothing stood on x in place of the xs input that the
+break removes (the 80 um gate of mb2 and its wiring). It read each
+follower as v(out) / (v(in) - v(out)), which equals the loop gain only
+for a stiff input, and the hp follower is fed from x through 30 kOhm.
+Both read high, the X loop by 6 to 9 deg and the hp follower by about
+9 deg, and both rows passed at every crossing. The X-loop block bench of
+the drawn core stood a 45 fF capacitor in for the removed gate.
+
+Every loop is now opened by a 0 V source in series with a current source
+into its driving side, each driven in turn, and the loop gain is
+(Tv Ti - 1) / (Tv + Ti + 2), which keeps both sides' loading. The
+followers and the vcm follower gained a sense input, tied to the output
+in biquad.sp, so that the bench opens them in the whole filter. With the
+old circuit the bench gave 50.62 deg for the X loop at ss_lowres, 54.35
+at ss_hot_lowres and 54.28 at ff_hot_lowv, and 54.05 deg for the hp
+follower at ss_lowres (signoff sim, extracted core). The block bench of
+the drawn core read 64.35, 64.50 and 61.46 deg at tt, ss_cold and ff_hot,
+against 70.3, 70.9 and 67.1 with the stand-in.
+
+10.2 X loop and hp follower: six passes
+---------------------------------------
+
+The X stage sinks through the d node, which mirrors I(mpr) into mn at
+2:1. At tt nd carries 2.97 uA with gm = 52.8 uS (schematic operating
+point), so with 40 kOhm of degeneration it shows about 17 uS, and the
+gates of nd, mn and mnz put 0.31 pF on d, 0.37 pF with wiring and drains.
+That pole sits near 7 MHz. Below it the sinks carry two thirds of the X
+stage's transconductance (gm of mp 68 uS, of mpr 71 uS, doubled by the
+mirror), and above it one third, so the doublet takes 25 to 30 deg near
+the crossover at 15 to 20 MHz. At the low-resistor corners the
+constant-gm bias runs highest and the crossover moves up to 18 to
+21 MHz. The hp follower crosses at 10 MHz there, with its Miller MIM at
+cap low, and its input presents a phase-shifted load to x through the
+30 kOhm near its own crossover.
+
+Each pass was probed with the double-injection deck on the extracted core,
+at the codes of the committed design's trims, and the passes that went on
+were trimmed with signoff sim:
+
+1. Compensation zero lower (xrz from 2.1 to 3.5 kOhm): X loop 57.7 deg
+   at ss_lowres, 56.2 deg once the hp follower's nulling resistor went to
+   18.9 kOhm. Too thin.
+2. Compensation from 4.5 to 6 pF: X loop 60.2 deg at ss_lowres, but the
+   core's lag at f0 moved by 23 mrad in the block bench, which moves the
+   trim and Q. Left out.
+3. 0.3 pF from the hp feed to vss with the lead MIMs cut to 0.09 pF: X
+   loop 65.0 deg and hp follower 65.7 deg, but Q at tt fell from 0.990 to
+   0.909 and the code rose by 10, past the bank's end at ss_lowres. The Z
+   copy repeats the shunt's current sC v(x) into z as an ideal lead, while
+   xclead2 also lags the OTA's output by sC z, and that lag was lost.
+   With 0.15 pF and xclead1 at 0.25 pF Q was 0.958, and 0.972 with the
+   OTA's source MIM cut to 0.17 pF. Returned to z instead of vss, the
+   shunt doubled the lead and the trim landed at 1.519 MHz. Left out.
+4. Smaller hp follower pair (40 or 20 um for 80 um): X loop 54.5 to
+   55.6 deg at ss_lowres, because a lighter x crosses higher.
+5. Sink degeneration bypassed by 0.4 pF across rsn and rsnz and 0.2 pF
+   across rsd (8 ns, 20 MHz), which keeps the 2:1 ratio at every
+   frequency, with xrz at 2.8 kOhm and the hp follower's nulling resistor
+   at 18.9 kOhm: X loop 61.92 deg and followers 60.27 deg at ss_lowres,
+   Q 0.993 at tt, lp noise at ss_hot 144.75 uVrms. ff_cold then trimmed
+   to code 4, one code inside the bank's end (row bank_ends, 5 codes),
+   with the .ac and transient searches a code apart. The larger xrz
+   leads T at f0 by about 2 deg more at res and cap high, and ff_cold sat
+   5 to 7 mrad from its flag's decision with the old core. Each trimmed
+   pass with xrz above 2.1 kOhm (l = 1.3, 1.4 and 1.8), and the bypass
+   doubled (0.4 pF on rsd) with xrz unchanged, moved ff_cold to code 4 as
+   well. Left out.
+6. The bypass of pass 5 with xrz unchanged: ff_cold at code 5 (6.96 mrad
+   of flag margin before, 5.37 after, .ac search) and ss_lowres at 122.
+   The hp follower's nulling resistor went from 14.8 to 16.9 kOhm, which
+   moves its zero onto the output pole at the low-cap corners (18.9 kOhm
+   gives the hp follower 1.3 deg more and the X loop 0.7 deg less). X
+   loop 57.9 deg and hp follower 58.3 deg at ss_lowres in the probe deck.
+   Taken.
+
+The bank's window keeps no code to spare at ff_cold and ss_lowres (9.3),
+and the search at ss_lowres stands 1.2 to 2.2 mrad from code 123, so
+every change that moves the core's lag at f0 by a few mrad is checked
+against row bank_ends at both ends. The figures of the committed design
+are in the README and the datasheet.
+
+The three bypass MIMs gave every mismatch sample new draws. With them the
+offset row misses by one sample at every corner and crossing (sample 5,
+-10.4 to -14.7 mV), while the nominal offset at tt is -0.09 mV, seed 2
+gives -6.4 to +7.6 mV at tt, and the core without them gave -5.5 to
++5.0 mV with the same seeds. The predicted sigma of 5.96 mV (8.6) leaves
+about one sample in ten outside, so the row stands in signoff/pending
+again.

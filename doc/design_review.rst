@@ -15,7 +15,8 @@ the changes made while sizing revision 2 (lead MIMs, common-tail OTA,
 wider DDCC full scale) added R16 to R18, all by hand calculation without
 simulation. A third round on the signed-off design added R19 to R23 for
 the power-down mode and the bank array, and R24 to R27 from probes of the
-core (operating point and supply injection). Every finding is listed below with the fix taken and the run or
+core (operating point and supply injection). The crossing runs of the
+stability bench added X1. Every finding is listed below with the fix taken and the run or
 test that covers it.
 
 2. Findings
@@ -245,7 +246,7 @@ named.
      - The model takes tau_x and the capacitance at x from a port run of
        the core in place at the same corner, writes the lead MIMs as
        capacitors between their nodes (two at z, one at o), and takes f0
-       at the peak of its own |bp| through the bp follower's pole. Its
+       at the peak of its own \|bp\| through the bp follower's pole. Its
        error is 0.16 to 0.30% over the corners and crossings (model
        bench in make model-parameters, extracted DDCCTA).
      - row model_f0 (model bench); doc/records/model_trim_replay.txt
@@ -302,8 +303,9 @@ R19 to R22 are answered by the power-down mode and the bank array
 (design notes, section 9), with figures from the sign-off runs of
 25 December 2026. R23 to R27 are answered by the margins work (design
 notes, section 8), with figures from the sign-off runs of 24 December
-2026. All are on the extracted DDCCTA with the other blocks on the
-schematic unless a row says otherwise.
+2026. X1 is answered in design notes, section 10, with figures from
+signoff sim runs of 25 December 2026. All are on the extracted DDCCTA
+with the other blocks on the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -417,3 +419,10 @@ schematic unless a row says otherwise.
        project aim of 135 uVrms is missed at ss_hot only and stands in the
        pending list.
      - rows power, follower_pm, noise and noise_margin
+   * - X1
+     - Margins read without the break's load: X loop 50.6 deg, hp
+       follower 54.1 deg at ss_lowres.
+     - fatal to xloop_pm, follower_pm
+     - Double injection; sink degeneration bypassed from 20 MHz, hp
+       nulling 16.9 kOhm.
+     - stability bench, every corner and crossing

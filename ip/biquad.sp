@@ -21,10 +21,12 @@ xcaps z o code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 vss cap_pair
 * ----------------------------------------------------------------------
 * Mid-rail and output followers
 * ----------------------------------------------------------------------
-xmid vcm vcm_buf vcm_rc ib_vcm on off vdd vss midrail
-xfbp z     bp ib_bp on off vdd vss follower_bp
-xflp o     lp ib_lp on off vdd vss follower_lp
-xfhp hp_in hp ib_hp on off vdd vss follower_hp
+* Each follower's sense input is tied to its output here, so that a bench
+* can open the loop between the two.
+xmid vcm vcm_buf vcm_buf vcm_rc ib_vcm on off vdd vss midrail
+xfbp z     bp bp ib_bp on off vdd vss follower_bp
+xflp o     lp lp ib_lp on off vdd vss follower_lp
+xfhp hp_in hp hp ib_hp on off vdd vss follower_hp
 
 * ----------------------------------------------------------------------
 * Code buffers

@@ -77,11 +77,14 @@ xrz    cz     vdd     vss    sky130_fd_pr__res_high_po_0p35 l=1.1  $ 1.82 kOhm, 
 * d node is the slowest in the loop, and a larger ratio lets it carry most
 * of the drive. Each sink noise current reaches z whole, so the sinks are
 * degenerated to gm Rs of about 3, sized for flicker, and still fit the
-* 0.65 V floor at 18 uA.
+* 0.65 V floor at 18 uA. Their degeneration is bypassed from 20 MHz, so
+* that the d node's lag leaves the X loop's crossover and the sink ratio
+* holds there. The noise band ends at 2 MHz, a decade below.
 xmp    px     gp      vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1 nf=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um2 against flicker, its noise reaches z
 xpxc   x      vbpc    px     vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, small drain on x
 xmn    nx     d       sn     vss  sky130_fd_pr__nfet_01v8  w=12  l=2 nf=2   ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 x nd, 24 um2 against flicker
 xrsn   sn     vss     vss    sky130_fd_pr__res_high_po_0p35 l=19.1 $ 20 kOhm, 0.12 V at idle, 0.36 V at full sink
+xcsn   sn     vss            sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF, 8 ns with rsn
 xnxc   x      vbnc    nx     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, small drain on x
 
 xmpr   nr     gp      vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of mp
@@ -90,6 +93,7 @@ xnrm   d      nr      vss    vss  sky130_fd_pr__nfet_01v8  w=1.5 l=0.5 ad=0.435 
 xpia   d      vbp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=14.4 l=2 nf=2   ad=4.18 as=4.18 pd=29.38 ps=29.38 $ 9 uA
 xnd    d      d       sd     vss  sky130_fd_pr__nfet_01v8  w=6   l=2   ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA at idle, half of mn
 xrsd   sd     vss     vss    sky130_fd_pr__res_high_po_0p35 l=39.2 $ twice rsn for the 1:2 sink mirror
+xcsd   sd     vss            sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF, half of csn
 
 * ----------------------------------------------------------------------
 * Z copy
@@ -98,6 +102,7 @@ xmpz   pz     gp      vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1 nf=2   ad=2
 xpzc   z      vbpc    pz     vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, matches pxc
 xmnz   nz     d       snz    vss  sky130_fd_pr__nfet_01v8  w=12  l=2 nf=2   ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of mn
 xrsnz  snz    vss     vss    sky130_fd_pr__res_high_po_0p35 l=19.1 $ matches rsn
+xcsnz  snz    vss            sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ matches csn
 xnzc   z      vbnc    nz     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, matches nxc
 
 * ----------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * follower_lp.sp -- lp output follower with power-down
 * ----------------------------------------------------------------------
 
-.subckt follower_lp in out ib on off vdd vss
+.subckt follower_lp in out sense ib on off vdd vss
 
 * ----------------------------------------------------------------------
 * Bias from ib
@@ -30,7 +30,7 @@ xmt2      tail ib   vss  vss  sky130_fd_pr__nfet_01v8        w=8 l=1 ad=2.32 as=
 xmt3      tail ib   vss  vss  sky130_fd_pr__nfet_01v8        w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt4      tail ib   vss  vss  sky130_fd_pr__nfet_01v8        w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-xmn1      f1   out  tail vss  sky130_fd_pr__nfet_01v8_lvt    w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58    $ weak inversion, sets the noise floor
+xmn1      f1   sense tail vss  sky130_fd_pr__nfet_01v8_lvt    w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58    $ weak inversion, sets the noise floor
 xmn2      f2   in   tail vss  sky130_fd_pr__nfet_01v8_lvt    w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 xrp1      vdd  sp1  vss       sky130_fd_pr__res_high_po_0p35 l=3.2                                             $ 4.2 kOhm, mp1 noise under the pair's

@@ -2,7 +2,7 @@
 * midrail.sp -- vcm follower and reference filter with power-down
 * ----------------------------------------------------------------------
 
-.subckt midrail vcm vcm_buf vcm_rc ib on off vdd vss
+.subckt midrail vcm vcm_buf vcm_sense vcm_rc ib on off vdd vss
 
 * ----------------------------------------------------------------------
 * Bias from ib
@@ -29,7 +29,7 @@ xmt2      tail    ib      vss     vss     sky130_fd_pr__nfet_01v8        w=8 l=1
 xmt3      tail    ib      vss     vss     sky130_fd_pr__nfet_01v8        w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt4      tail    ib      vss     vss     sky130_fd_pr__nfet_01v8        w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-xmn1      f1      vcm_buf tail    vss     sky130_fd_pr__nfet_01v8_lvt    w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ weak inversion, sets the noise floor
+xmn1      f1      vcm_sense tail  vss     sky130_fd_pr__nfet_01v8_lvt    w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ weak inversion, sets the noise floor
 xmn2      f2      vcm     tail    vss     sky130_fd_pr__nfet_01v8_lvt    w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 xrp1      vdd     sp1     vss             sky130_fd_pr__res_high_po_0p35 l=3.2                                            $ 4.2 kOhm, mp1 noise under the pair's
@@ -90,7 +90,7 @@ xmoff_a2  a2      off     vss     vss     sky130_fd_pr__nfet_01v8        w=1 l=0
 xmoff_ib  ib      off     vss     vss     sky130_fd_pr__nfet_01v8        w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ under 40 mV if the bias runs on
 
 * The pass gate shorts the 2 MOhm while off is high, so vcm_rc tracks the
-* vcm pin and a wake does not wait out the 20 us filter. The pfet's
+* vcm pin in power-down. The pfet's
 * n-well is tied to vcm, not to vdd. That takes the well junction's
 * 30 fF from vdd off vcm_rc and removes the body effect at mid-rail,
 * where at 1.62 V both devices sit near threshold.

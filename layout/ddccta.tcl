@@ -31,7 +31,7 @@ set rows {
     {{xpco1 xpco2} {xpc1 xpc2} xpia xmpr {xmp xmpz} {xpxc xpzc}}
     {xpb1 xpb2 xpb3 xpb4 xpb6 xpo1 xpbo {xpfo1 xpfo2} {xpf1 xpf2}}
     {{xmo1 xmo2} {xma1 xma2} {xmb1 xmb2}}
-    {xcro xcc xclead1 xclead2}
+    {xcro xcc xclead1 xclead2 xcsn xcsd xcsnz}
 }
 
 # nets given the lowest tracks and the innermost trunks

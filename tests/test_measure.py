@@ -107,6 +107,109 @@ def test_phase_margin_never_crossing_fails():
         measure.phase_margin(freq, two_pole(freq, 1e4, 1e3, 1e7))
 
 
+def injections(freq, gm, load, drive):
+    """Both injection runs at a break between a transconductor's output and its input.
+
+    The driving side takes gm v(load) from its node through the admittance
+    `drive`, and the loaded side is the admittance `load`; the loop gain is
+    then gm / (load + drive). Each run is solved as the two node equations.
+    """
+    v_drive, v_load, i_load = [], [], []
+    for g, y_load, y_drive in zip(gm, load, drive):
+        # unknowns: v_drive, v_load, current through the 0 V source
+        kcl = np.array([[y_drive, g, 1], [0, y_load, -1], [1, -1, 0]], complex)
+        voltage_run = np.linalg.solve(kcl, [0, 0, 1])
+        current_run = np.linalg.solve(kcl, [1, 0, 0])
+        v_drive.append(voltage_run[0])
+        v_load.append(voltage_run[1])
+        i_load.append(current_run[2])
+    return np.array(v_drive), np.array(v_load), np.array(i_load)
+
+
+def soft_driver(points):
+    """A soft driver (20 kOhm with 0.5 pF) into a hard load (5 kOhm with 2 pF)."""
+    freq = np.logspace(3, 9, points)
+    s = 2j * math.pi * freq
+    return freq, np.full(freq.size, 2e-3, complex), 1 / 5e3 + s * 2e-12, 1 / 20e3 + s * 0.5e-12
+
+
+def test_double_injection_known_answer():
+    # Neither injection alone reads the loop gain of this break.
+    freq, gm, load, drive = soft_driver(601)
+    exact = gm / (load + drive)
+    found = measure.double_injection(*injections(freq, gm, load, drive))
+    assert np.allclose(found, exact, rtol=1e-9)
+    v_drive, v_load, _ = injections(freq, gm, load, drive)
+    assert abs(-v_drive[0] / v_load[0] / exact[0]) > 1.5
+
+
+def test_double_injection_margin_of_a_loaded_break():
+    # gm / (load + drive) falls through one with two poles; the margin is
+    # that of the exact loop gain, not of the voltage ratio alone.
+    freq = np.logspace(3, 10, 3000)
+    s = 2j * math.pi * freq
+    gm = 1e-2 / (1 + s / (2 * math.pi * 30e6))
+    drive = 1e-6 + s * 20e-12
+    load = s * 5e-12
+    exact = measure.phase_margin(freq, gm / (load + drive))
+    found = measure.phase_margin(freq, measure.double_injection(*injections(freq, gm, load, drive)))
+    v_drive, v_load, _ = injections(freq, gm, load, drive)
+    voltage_only = measure.phase_margin(freq, -v_drive / v_load)
+    assert found[0] == pytest.approx(exact[0], abs=0.01)
+    assert found[1] == pytest.approx(exact[1], rel=1e-4)
+    assert voltage_only[0] > exact[0] + 5
+
+
+def test_double_injection_swapped_sides_fail_the_answer():
+    freq, gm, load, drive = soft_driver(61)
+    v_drive, v_load, i_load = injections(freq, gm, load, drive)
+    exact = gm / (load + drive)
+    assert not np.allclose(measure.double_injection(v_load, v_drive, i_load), exact, rtol=0.1)
+    assert not np.allclose(measure.double_injection(v_drive, v_load, 1 - i_load), exact, rtol=0.1)
+
+
+def test_double_injection_of_missing_runs_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection(np.ones(4), np.ones(4), np.zeros(4))
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection(np.ones(4), np.ones(3), np.ones(4))
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection(np.ones(4), np.array([1, np.nan, 1, 1]), np.ones(4))
+
+
+def write_runs(folder, freq, v_drive, v_load, i_load):
+    voltage = folder / "voltage.data"
+    current = folder / "current.data"
+    voltage.write_text("".join(f"{f} {a.real} {a.imag} {f} {b.real} {b.imag}\n"
+                               for f, a, b in zip(freq, v_drive, v_load)))
+    current.write_text("".join(f"{f} {c.real} {c.imag}\n" for f, c in zip(freq, i_load)))
+    return voltage, current
+
+
+def test_loop_gain_from_runs_known_answer(tmp_path):
+    freq, gm, load, drive = soft_driver(61)
+    voltage, current = write_runs(tmp_path, freq, *injections(freq, gm, load, drive))
+    found_freq, gain = measure.loop_gain_from_runs(voltage, current)
+    assert np.allclose(found_freq, freq)
+    assert np.allclose(gain, gm / (load + drive), rtol=1e-6)
+
+
+def test_loop_gain_from_runs_of_missing_or_other_sweeps_fails(tmp_path):
+    freq, gm, load, drive = soft_driver(61)
+    runs = injections(freq, gm, load, drive)
+    voltage, current = write_runs(tmp_path, freq, *runs)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_gain_from_runs(voltage, tmp_path / "absent.data")
+    write_runs(tmp_path, freq * 1.1, *runs)
+    shifted = tmp_path / "shifted.data"
+    (tmp_path / "current.data").rename(shifted)
+    voltage, _ = write_runs(tmp_path, freq, *runs)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_gain_from_runs(voltage, shifted)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_gain_from_runs(CASES / "garbled.data", current)
+
+
 def test_worst_in_both_orders():
     assert measure.worst({"lp": 61.0, "vcm": 57.5}) == ("vcm", 57.5)
     assert measure.worst({"vcm": 57.5, "lp": 61.0}) == ("vcm", 57.5)

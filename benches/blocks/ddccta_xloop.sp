@@ -1,6 +1,6 @@
 ddccta_xloop -- loop gain of the DDCC X loop opened at xs
 * ----------------------------------------------------------------------
-* ddccta_xloop.sp -- X loop gain opened at xs
+* ddccta_xloop.sp -- X loop gain at the xs break, lags at f0
 * ----------------------------------------------------------------------
 .include $ROOT/ip/ddccta.sp
 
@@ -27,7 +27,6 @@ rret   r1_return vret 100
 vret   vret   0      0.9
 chp    hp_feed 0     20f   $ hp follower gate
 cxt    x      0      10f   $ estimated tie of x to xs outside the core
-cxs    x      0      45f   $ xs gate that the break removes from x, 43 fF simulated
 
 * Z and O as at the top level, DC held through 100 kOhm
 cz     z      0      6.5p
@@ -41,36 +40,30 @@ voh    oh     0      0.9
 rref   vref   ref    100k
 vrefs  vref   0      0.9
 
-* loop break: DC closed through the inductor, AC driven through the capacitor
-lbreak x      xs     1e3
-cbreak xs     inj    1
-vinj   inj    0      dc 0 ac 1
+* loop break: 0 V from x to xs and a current into x, each driven in turn
+vbreak x      xs     dc 0 ac 0
+ibreak 0      x      dc 0 ac 0
 
 * Z current read in vzm, with the current of both lead MIMs
 vzm    zc     z      0
 
 xcore  y1 y2 y3 x xs zc o ref r1_return hp_feed ib_ddcc ib_ota vdd vss ddccta
 
-.save v(x) v(xs) v(y1) i(vzm)
+.save v(x) v(xs) v(y1) i(vzm) i(vbreak)
 
 .control
 set num_threads=1
+* loop gain, read by ddccta_xloop_post.py
+alter vbreak acmag=1
 ac dec 40 1k 1g
-let loop = -v(x)/v(xs)
-let lmag = mag(loop)
-let lph = 180 + cph(loop)*180/pi
-meas ac ugf when lmag=1 fall=1
-meas ac pm find lph at=ugf
-let a0 = db(lmag[0])
-let ugf_mhz = ugf/1e6
-echo "xloop_gain_1khz_db = $&a0"
-echo "xloop_ugf_mhz = $&ugf_mhz"
-echo "xloop_pm_deg = $&pm"
+wrdata xloop_voltage.data v(x) v(xs)
+alter vbreak acmag=0
+alter ibreak acmag=1
+ac dec 40 1k 1g
+wrdata xloop_current.data i(vbreak)
+alter ibreak acmag=0
 
 * closed loop lag of x behind y1
-alter lbreak = 1e-12
-alter cbreak = 1e-18
-alter vinj ac = 0
 alter vy1 ac = 1
 ac lin 1 1.6e6 1.6e6
 let lag = -cph(v(x)/v(y1))*180/pi

@@ -23,19 +23,19 @@ vsig  src  0 dc 0.9 ac 1
 vsupbp vddbp 0 {vdd}
 rbp    src inbp 100
 ibp    vddb ibbp 10u
-xbp    inbp outbp ibbp vddbp 0 vddbp 0 follower_bp
+xbp    inbp outbp outbp ibbp vddbp 0 vddbp 0 follower_bp
 clbp   outbp 0 2p
 
 vsuplp vddlp 0 {vdd}
 rlp    src inlp 100
 ilp    vddb iblp 5u
-xlp    inlp outlp iblp vddlp 0 vddlp 0 follower_lp
+xlp    inlp outlp outlp iblp vddlp 0 vddlp 0 follower_lp
 cllp   outlp 0 2p
 
 vsuphp vddhp 0 {vdd}
 rhp    src inhp 100
 ihp    vddb ibhp 2.5u
-xhp    inhp outhp ibhp vddhp 0 vddhp 0 follower_hp
+xhp    inhp outhp outhp ibhp vddhp 0 vddhp 0 follower_hp
 clhp   outhp 0 2p
 
 * vcm follower into its 2 pF MIM, with R1 of 14.2 kOhm to the mid-rail
@@ -43,7 +43,7 @@ vmid    mid 0 0.9
 vsupvcm vddvcm 0 {vdd}
 rvcm    src invcm 100
 ivcm    vddb ibvcm 5u
-xvcm    invcm outvcm rcvcm ibvcm vddvcm 0 vddvcm 0 midrail
+xvcm    invcm outvcm outvcm rcvcm ibvcm vddvcm 0 vddvcm 0 midrail
 xr1     outvcm mid 0 sky130_fd_pr__res_high_po_0p35 l=13.3
 
 .control

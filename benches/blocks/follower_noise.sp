@@ -11,7 +11,7 @@ ibias vdd ib 5u
 * unity follower from 0.9 V through 50 Ohm into 2 pF
 vsig src 0 dc 0.9 ac 1
 rsrc src in 50
-xf   in out ib vdd 0 vdd 0 follower_lp
+xf   in out out ib vdd 0 vdd 0 follower_lp
 cl   out 0 2p
 
 .control

@@ -15,7 +15,7 @@ vsup vdd 0 {vdd}
 vsin src_sin 0 sin(0.9 0.15 500k)
 rsin src_sin in_sin 1k
 isin vdd ib_sin 5u
-xsin in_sin out_sin ib_sin vdd 0 vdd 0 follower_lp
+xsin in_sin out_sin out_sin ib_sin vdd 0 vdd 0 follower_lp
 clsin out_sin 0 2p
 
 * ----------------------------------------------------------------------
@@ -25,11 +25,11 @@ clsin out_sin 0 2p
 vstp src_stp 0 pwl(0 0.9 5u 0.9 5.001u 0.92)
 rst5 src_stp in_st5 1k
 ist5 vdd ib_st5 5u
-xst5 in_st5 out_st5 ib_st5 vdd 0 vdd 0 follower_lp
+xst5 in_st5 out_st5 out_st5 ib_st5 vdd 0 vdd 0 follower_lp
 clst5 out_st5 0 2p
 rst10 src_stp in_st10 1k
 ist10 vdd ib_st10 10u
-xst10 in_st10 out_st10 ib_st10 vdd 0 vdd 0 follower_bp
+xst10 in_st10 out_st10 out_st10 ib_st10 vdd 0 vdd 0 follower_bp
 clst10 out_st10 0 2p
 
 * ----------------------------------------------------------------------
@@ -39,7 +39,7 @@ clst10 out_st10 0 2p
 
 vx   x_r1 0 sin(0.9 0.15 1.6meg)
 ivcm vdd ib_vcm 5u
-xvcm mid_vcm buf_vcm rc_vcm ib_vcm vdd 0 vdd 0 midrail
+xvcm mid_vcm buf_vcm buf_vcm rc_vcm ib_vcm vdd 0 vdd 0 midrail
 vvcm mid_vcm 0 0.9
 xr1  x_r1 buf_vcm 0 sky130_fd_pr__res_high_po_0p35 l=13.3
 

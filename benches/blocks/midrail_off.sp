@@ -27,19 +27,19 @@ voff off 0 {vdd}
 
 vsupbp vddbp 0 {vdd}
 vobp   outbp 0 0.5
-xbp    mid outbp ibbp on off vddbp 0 follower_bp
+xbp    mid outbp outbp ibbp on off vddbp 0 follower_bp
 
 vsuplp vddlp 0 {vdd}
 volp   outlp 0 0.5
-xlp    mid outlp iblp on off vddlp 0 follower_lp
+xlp    mid outlp outlp iblp on off vddlp 0 follower_lp
 
 vsuphp vddhp 0 {vdd}
 vohp   outhp 0 0.5
-xhp    mid outhp ibhp on off vddhp 0 follower_hp
+xhp    mid outhp outhp ibhp on off vddhp 0 follower_hp
 
 vsupvcm vddvcm 0 {vdd}
 vovcm   outvcm 0 0.5
-xvcm    mid outvcm rcvcm ibvcm on off vddvcm 0 midrail
+xvcm    mid outvcm outvcm rcvcm ibvcm on off vddvcm 0 midrail
 
 .control
 set num_threads=1

@@ -36,10 +36,10 @@ gvcml vdd ibvcml on 0 {5u / vdd}
 vpin  pin 0 pwl(0 0 1u 0 1.002u 0.9)
 rpin  pin vcm 100
 
-xvcm  vcm vcm_buf vcm_rc ibvcm on off vdd 0 midrail
+xvcm  vcm vcm_buf vcm_buf vcm_rc ibvcm on off vdd 0 midrail
 xr1   vcm_buf mid 0 sky130_fd_pr__res_high_po_0p35 l=13.3
 
-xvcml vcm vcm_buf_low vcm_rc_low ibvcml on off vdd 0 midrail
+xvcml vcm vcm_buf_low vcm_buf_low vcm_rc_low ibvcml on off vdd 0 midrail
 xr1l  vcm_buf_low x_low 0 sky130_fd_pr__res_high_po_0p35 l=13.3
 cxl   x_low 0 30f
 sxl   x_low 0 off 0 hold
@@ -49,11 +49,11 @@ sxl   x_low 0 off 0 hold
 * Output followers into 2 pF
 * ----------------------------------------------------------------------
 
-xbp   mid outbp ibbp on off vdd 0 follower_bp
+xbp   mid outbp outbp ibbp on off vdd 0 follower_bp
 clbp  outbp 0 2p
-xlp   mid outlp iblp on off vdd 0 follower_lp
+xlp   mid outlp outlp iblp on off vdd 0 follower_lp
 cllp  outlp 0 2p
-xhp   mid outhp ibhp on off vdd 0 follower_hp
+xhp   mid outhp outhp ibhp on off vdd 0 follower_hp
 clhp  outhp 0 2p
 
 .control

@@ -30,7 +30,8 @@ trim_search ──► code[6:0] ──► kit buffers on vccd ──► cap_pair
 Each box is one leaf, one subcircuit in one file of ip/: ddccta, cap_pair,
 follower_bp, follower_lp, follower_hp, midrail and bias. ip/biquad.sp holds
 only their instances, the kit's code buffers and the estimated loads of its
-own wires.
+own wires. The three output followers and the vcm follower bring their
+feedback input out as a sense pin, which ip/biquad.sp ties to the output.
 
 The filter obeys D(s) = s² R1 C1 C2 + s C2 + gm, so that
 f0 = sqrt(gm / (R1 C1 C2)) / 2π and Q = sqrt(gm R1 C1 / C2), with
@@ -43,16 +44,17 @@ The en pin (vccd domain, 1 = on) reaches the leaves through two kit
 inverters on vdd, which give on and off at vdd levels. With en low the
 bias's gates go to their rails and its start-up is opened and clamped,
 every follower's output stage is off (lp, bp and hp are high impedance),
-and a pass gate across the 2 MOhm holds vcm_rc at the vcm pin, so that a
-wake does not wait for the reference filter. A keeper on en, on only
-while the filter is off, holds en low when vccd is down. The code stays on
-vccd and holds through power-down.
+and a pass gate across the 2 MOhm holds vcm_rc at the vcm pin, so that the
+first wake after power-on does not wait for the reference filter. A keeper
+on en, on only while the filter is off, holds en low when vccd is down.
+The code stays on vccd and holds through power-down.
 
 ## 2. Results
 
-The figures below come from one run each of `signoff run
-signoff/biquad.toml` and `signoff run signoff/crossing.toml` on
-25 December 2026, with the DDCCTA simulated from its Magic extraction and
+The figures below come from one `signoff sim` run of every bench of
+signoff/biquad.toml and of signoff/crossing.toml on 25 December 2026,
+after the loop-margin change, with the DDCCTA simulated from its Magic
+extraction and
 the bias, cap_pair, followers, midrail and code buffers on the schematic.
 signoff labels these runs "on the schematic", because not every block is
 drawn; the run folders hold the extracted DDCCTA. The corners of the
@@ -67,28 +69,28 @@ are given in the following table.
 |---|---|---|---|---|---|
 | trimmed code | | 49 | 12 | 108 | |
 | codes from the nearer end of the bank, project | 5 or more | 49 | 12 | 19 | met |
-| codes between the transient and .ac searches, project | 1 | 0 | 0 | 1 | met |
-| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5944 | 1.6060 | 1.5837 | met |
-| f0 at the corner, code held (MHz) | 1.52 to 1.68 | 1.5944 | 1.6425 | 1.5397 | met |
-| f0 over 8 mismatch samples, code held (MHz); project aim +/-4% | 1.52 to 1.68 | 1.5883 to 1.6019 | 1.6376 to 1.6525 | 1.5352 to 1.5398 | met; aim missed at ff_hot (2 of 8, down to -4.05%) |
-| Q at the corner | 0.85 to 1.15 | 0.990 | 1.008 | 0.983 | met |
-| Q over 8 mismatch samples, range | 0.85 to 1.15 | 0.979 to 1.006 | 0.999 to 1.033 | 0.971 to 0.998 | met |
-| f0 spread, 1.62 to 1.98 V, code held (%), project | 0.6 | 0.188 | 0.097 | 0.239 | met |
-| lp noise, 1 kHz to 2 MHz (uVrms) | 150 | 123.2 | 113.3 | 127.9 | met |
-| lp noise, project aim (uVrms) | 135 | 123.2 | 113.3 | 127.9 | met |
-| lp noise, stretch goal (uVrms) | 80 | 123.2 | | | missed, stretch |
-| lp THD, 150 mV at 500 kHz (%) | 1.0 | 0.414 | 0.587 | 0.284 | met |
-| lp THD, 250 mV at 500 kHz (%), project | 1.0 | 0.622 | 1.084 | 0.372 | missed at ss_cold, pending |
-| vdd to lp rejection at 100 kHz (dB), project | 40 | 55.8 | 55.3 | 55.1 | met |
-| vdd to lp rejection at 1.6 MHz (dB), project | 30 | 34.4 | 32.8 | 35.8 | met |
-| lp offset, vin at 0.9 V, 8 mismatch samples (mV), project | +/-10 | -5.5 to 5.0 | -5.1 to 6.1 | -5.8 to 4.0 | met |
+| codes between the transient and .ac searches, project | 1 | 0 | 0 | 0 | met |
+| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5937 | 1.6057 | 1.5830 | met |
+| f0 at the corner, code held (MHz) | 1.52 to 1.68 | 1.5937 | 1.6425 | 1.5389 | met |
+| f0 over 8 mismatch samples, code held (MHz); project aim +/-4% | 1.52 to 1.68 | 1.5899 to 1.5992 | 1.6404 to 1.6575 | 1.5350 to 1.5416 | met; aim missed at ff_hot (3 of 8, down to -4.06%) |
+| Q at the corner | 0.85 to 1.15 | 0.987 | 1.004 | 0.980 | met |
+| Q over 8 mismatch samples, range | 0.85 to 1.15 | 0.977 to 0.999 | 0.996 to 1.016 | 0.971 to 0.991 | met |
+| f0 spread, 1.62 to 1.98 V, code held (%), project | 0.6 | 0.183 | 0.084 | 0.237 | met |
+| lp noise, 1 kHz to 2 MHz (uVrms) | 150 | 123.1 | 113.1 | 127.9 | met |
+| lp noise, project aim (uVrms) | 135 | 123.1 | 113.1 | 127.9 | met |
+| lp noise, stretch goal (uVrms) | 80 | 123.1 | | | missed, stretch |
+| lp THD, 150 mV at 500 kHz (%) | 1.0 | 0.414 | 0.586 | 0.284 | met |
+| lp THD, 250 mV at 500 kHz (%), project | 1.0 | 0.621 | 1.083 | 0.372 | missed at ss_cold, pending |
+| vdd to lp rejection at 100 kHz (dB), project | 40 | 55.5 | 54.9 | 54.8 | met |
+| vdd to lp rejection at 1.6 MHz (dB), project | 30 | 33.6 | 32.0 | 35.0 | met |
+| lp offset, vin at 0.9 V, 8 mismatch samples (mV), project | +/-10 | -12.6 to 1.2 | -10.5 to 1.9 | -14.7 to 0.8 | missed by one sample at each, pending |
 | smallest Vds - Vdsat on the gm path at 1.62 V, -40 and 85 C (mV), project | 50 | 57.3 | 58.8 | 55.3 | met |
-| worst follower phase margin (deg) | 55 | 70.2 | 69.4 | 66.7 | met |
-| X-loop phase margin (deg) | 55 | 67.2 | 65.1 | 66.3 | met |
-| bias settling after a 1 us or 100 us ramp, en high (us) | 20 | 0.95 | 1.23 | 0.69 | met |
+| worst follower phase margin, double injection (deg) | 55 | 68.3 | 68.4 | 64.9 | met |
+| X-loop phase margin, double injection (deg) | 55 | 66.7 | 65.4 | 65.0 | met |
+| bias settling after a 1 us or 100 us ramp, en high (us) | 20 | 0.95 | 1.23 | 0.79 | met |
 | current with en low, vdd and vccd (uA), project | 1 at tt, 10 | 0.0014 | 0.0004 | 0.0079 | met |
-| current with en low, vdd 1.98 V, vccd 0 or 1.62 V (uA), project | 10 | 0.0020 | 0.0007 | 0.0077 | met |
-| wake, en rising to lp within 1 mV (us), project | 10 | 1.78 | 2.44 | 1.44 | met |
+| current with en low, vdd 1.98 V, vccd 0 or 1.62 V (uA), project | 10 | 0.0017 | 0.0007 | 0.0077 | met |
+| first wake, en rising 5 us after the supply ramp, to lp within 1 mV of its value at 46 us (us), project | 10 | 1.77 | 2.43 | 1.41 | met |
 | idle power (mW) | 1.2 | 1.138 | | | met |
 
 The crossings of process against passives and supply are ss_lowres (ss,
@@ -102,48 +104,56 @@ following table.
 |---|---|---|---|---|---|---|---|
 | trimmed code | | 122 | 5 | 108 | 12 | 122 | |
 | codes from the nearer end of the bank, project | 5 or more | 5 | 5 | 19 | 12 | 5 | met |
-| codes between the transient and .ac searches, project | 1 | 0 | 0 | 1 | 0 | 0 | met |
-| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5849 | 1.5999 | 1.5838 | 1.6060 | 1.5849 | met |
-| f0 at the crossing, code held (MHz) | 1.52 to 1.68 | 1.6153 | 1.6381 | 1.5361 | 1.5575 | 1.5364 | met |
-| f0 over 8 mismatch samples (MHz); project aim +/-4% | 1.52 to 1.68 | 1.6089 to 1.6195 | 1.6328 to 1.6545 | 1.5316 to 1.5370 | 1.5538 to 1.5677 | 1.5324 to 1.5393 | met; aim missed at ff_hot_lowv (7 of 8, down to -4.28%) and ss_hot_lowres (5 of 8, down to -4.23%) |
-| Q at the crossing | 0.85 to 1.15 | 0.963 | 1.016 | 0.984 | 1.005 | 0.969 | met |
-| f0 spread, 1.62 to 1.98 V (%), project | 0.6 | 0.358 | 0.145 | 0.239 | 0.078 | 0.276 | met |
-| lp noise (uVrms) | 150 | 97.3 | 116.6 | 127.1 | 144.9 | 124.4 | met |
-| lp noise, project aim (uVrms) | 135 | 97.3 | 116.6 | 127.1 | 144.9 | 124.4 | missed at ss_hot, pending |
-| lp THD, 250 mV at 500 kHz (%), project | 1.0 | 0.510 | 1.368 | 0.342 | 0.331 | 1.102 | missed at ff_cold and ss_hot_lowres, pending |
-| vdd to lp rejection at 100 kHz (dB), project | 40 | 55.3 | 56.1 | 55.7 | 56.1 | 58.4 | met |
-| vdd to lp rejection at 1.6 MHz (dB), project | 30 | 35.5 | 32.9 | 35.4 | 33.2 | 36.2 | met |
-| lp offset, 8 mismatch samples (mV), project | +/-10 | -5.1 to 5.8 | -5.2 to 5.6 | -5.8 to 4.7 | -5.7 to 5.0 | -5.7 to 4.6 | met |
+| codes between the transient and .ac searches, project | 1 | 0 | 0 | 0 | 0 | 0 | met |
+| f0 at the trim condition (MHz) | 1.576 to 1.624 | 1.5842 | 1.5995 | 1.5830 | 1.6057 | 1.5842 | met |
+| f0 at the crossing, code held (MHz) | 1.52 to 1.68 | 1.6146 | 1.6377 | 1.5353 | 1.5571 | 1.5356 | met |
+| f0 over 8 mismatch samples (MHz); project aim +/-4% | 1.52 to 1.68 | 1.6108 to 1.6193 | 1.6369 to 1.6514 | 1.5313 to 1.5379 | 1.5534 to 1.5674 | 1.5303 to 1.5397 | met; aim missed at ff_hot_lowv (6 of 8, down to -4.29%) and ss_hot_lowres (4 of 8, down to -4.36%) |
+| Q at the crossing | 0.85 to 1.15 | 0.961 | 1.012 | 0.982 | 1.002 | 0.967 | met |
+| f0 spread, 1.62 to 1.98 V (%), project | 0.6 | 0.354 | 0.133 | 0.237 | 0.073 | 0.274 | met |
+| lp noise (uVrms) | 150 | 97.3 | 116.5 | 127.1 | 144.7 | 124.3 | met |
+| lp noise, project aim (uVrms) | 135 | 97.3 | 116.5 | 127.1 | 144.7 | 124.3 | missed at ss_hot, pending |
+| lp THD, 250 mV at 500 kHz (%), project | 1.0 | 0.510 | 1.367 | 0.342 | 0.331 | 1.101 | missed at ff_cold and ss_hot_lowres, pending |
+| vdd to lp rejection at 100 kHz (dB), project | 40 | 55.0 | 55.6 | 55.4 | 55.6 | 57.9 | met |
+| vdd to lp rejection at 1.6 MHz (dB), project | 30 | 34.8 | 32.1 | 34.6 | 32.5 | 35.4 | met |
+| lp offset, 8 mismatch samples (mV), project | +/-10 | -10.4 to 2.1 | -12.1 to 0.6 | -13.7 to 1.8 | -13.3 to 1.5 | -13.3 to 1.7 | missed by one sample at each, pending |
 | smallest Vds - Vdsat on the gm path (mV), project | 50 | 53.8 | 58.8 | 55.3 | 58.8 | 53.8 | met |
-| worst follower phase margin (deg) | 55 | 60.2 | 73.9 | 67.1 | 72.6 | 64.8 | met |
-| X-loop phase margin (deg) | 55 | 58.5 | 71.0 | 63.3 | 69.4 | 62.8 | met |
-| current with en low (uA), project | 10 | 0.0004 | 0.0008 | 0.0069 | 0.0041 | 0.0041 | met |
-| current with en low, vdd 1.98 V, vccd 0 or 1.62 V (uA), project | 10 | 0.0007 | 0.0008 | 0.0077 | 0.0050 | 0.0049 | met |
-| wake, en rising to lp within 1 mV (us), project | 10 | 1.64 | 2.07 | 1.54 | 2.30 | 1.59 | met |
+| worst follower phase margin, double injection (deg) | 55 | 58.3 | 72.5 | 64.8 | 70.3 | 62.8 | met |
+| X-loop phase margin, double injection (deg) | 55 | 57.9 | 70.6 | 61.9 | 69.4 | 61.9 | met |
+| current with en low (uA), project | 10 | 0.0004 | 0.0008 | 0.0068 | 0.0040 | 0.0040 | met |
+| current with en low, vdd 1.98 V, vccd 0 or 1.62 V (uA), project | 10 | 0.0007 | 0.0008 | 0.0077 | 0.0049 | 0.0049 | met |
+| first wake, en rising 5 us after the supply ramp, to lp within 1 mV of its value at 46 us (us), project | 10 | 1.64 | 2.07 | 1.89 | 2.28 | 1.59 | met |
 
 The rows that miss stand in signoff/pending with their figures, after
-three recorded attempts each (tekra-biquad design notes, Sections 8.5 and
-9.4). With those rows listed, both configurations end SIGNOFF OPEN, which
-is not a sign-off; the configuration of the drawn core,
-signoff/ddccta.toml, ends SIGNOFF PASS. The offset rows are met in these
-runs, but only because the recut gave every mismatch sample new draws: the
-offset's sigma is still about 6 mV (design notes, Section 9.2).
+three recorded attempts each (tekra-biquad design notes, Sections 8.5,
+8.6 and 9.4). With those rows listed, both configurations end SIGNOFF
+OPEN, which is not a sign-off; the configuration of the drawn core,
+signoff/ddccta.toml, ends SIGNOFF PASS. The offset's sigma is about 6 mV
+(design notes, Sections 8.6 and 9.2), so the row is met or missed by the
+draws of its 8 samples. The bypass MIMs of the X stage's sinks gave every
+sample new draws, and the same sample misses at every corner (seed 2
+gives -6.4 to +7.6 mV at tt).
 
 The current with en low is leakage, a few nA at every corner (0.0079 uA at
 ff_hot). The bench prints it by supply branch (vdd, vccd) for three cases:
 the corner's own supplies, and vdd at 1.98 V with vccd at 0 V or at
 1.62 V. With vccd at 0 V the en driver is unpowered and en stays under
-0.001 mV. A power-on with en already high settles lp within 1 mV in 70 to
-171 us (wake bench), set by the reference filter.
+0.001 mV. A power-on with en already high settles lp within 1 mV in 68 to
+171 us (wake bench), set by the reference filter. A wake after the filter
+has run and been powered down fails the 10 us row, because vcm_rc returns
+to vcm with the reference filter's 20 us time constant.
 
 The largest input for 1% lp THD at 500 kHz is recorded by `make
-input-range` in doc/records/input_range.txt. THD at ss_cold over 8
+input-range` in doc/records/input_range.txt, from before the loop-margin
+change; it was not re-run after it. This input range holds for
+tones at 500 kHz only. Tones of 250 mV peak at f0 and above, or out of
+band, fail (tekra-biquad datasheet, Section 4.4). THD at ss_cold over 8
 fixed-seed mismatch samples (`make thd-mismatch`, extracted DDCCTA, run
-on 25 December 2026) was 0.57 to 0.64%. `make crossing` re-ran every block
-and whole-filter bench at the five crossings on the schematic on the same
-day (doc/records/crossing.txt), and the offset probe's record
-(doc/records/offset_shares.txt, schematic) predicts an lp offset sigma of
-5.96 mV at tt.
+on 25 December 2026, after the loop-margin change) was 0.53 to 0.66%.
+`make crossing` re-ran every block and whole-filter bench at the five
+crossings on the schematic on the same day, before the loop-margin change
+(doc/records/crossing.txt), and was not re-run after it. The offset
+probe's record (doc/records/offset_shares.txt, schematic, also from before
+the change) predicts an lp offset sigma of 5.96 mV at tt.
 
 The Python model in model/ takes its parameters from a port run of the
 core in place at the same corner (model/blocks.py) and its capacitors from
@@ -151,13 +161,13 @@ the netlists. With the lead MIMs inside the core, their known currents are
 taken out of the port values before the fit. The model bench (`signoff
 sim signoff/biquad.toml model`) compares its f0 with the whole circuit's
 .ac at the code that the corner's search finds. Its errors in the biquad
-run above were 0.029% at tt, 0.001% at ss_cold and 0.017% at ff_hot
+run above were 0.079% at tt, 0.150% at ss_cold and 0.064% at ff_hot
 (limit 2%). `make model-parameters` and `make model-records` were re-run
 on this design at all eight corners and crossings on 25 December 2026
 (model/parameters, doc/records/model_*.txt): the model's own search ends on
-the model bench's code at six of the eight and one code lower at ff_hot and
-ff_hot_lowv, f0 errors are 0.00 to 0.23%, and the model's lp noise lies
-within 0.2 uVrms of the noise bench.
+the model bench's code at seven of the eight and one code lower at ff_cold,
+f0 errors are 0.06 to 0.21%, and the model's lp noise lies within
+0.2 uVrms of the noise bench.
 
 The planted faults are patches in tests/faults that signoff applies to a
 copy of the project, each named in a [[fault]] entry with the row that
@@ -211,12 +221,13 @@ on the cell, with R1 returned through r1_return.
 |---|---|---|---|---|
 | DRC violations, KLayout deck and Magic full rules | 0 | 0 | | |
 | LVS against ip/ddccta.sp | match | match | | |
-| area (um2) | | 101745 | | |
-| wiring capacitance (fF) | | 3707 | | |
-| X-loop phase margin, extracted (deg) | 55 | 70.3 | 70.9 | 67.1 |
+| area (um2) | | 102760 | | |
+| wiring capacitance (fF) | | 3855 | | |
+| X-loop phase margin, extracted, double injection (deg) | 55 | 72.5 | 71.0 | 69.3 |
 
-The area grew from 45529 to 99463 um2 with the margins work, and to
-101745 um2 with R1, the lead MIMs and the hp feed: the rows are
+The area grew from 45529 to 99463 um2 with the margins work, to
+101745 um2 with R1, the lead MIMs and the hp feed, and to 102760 um2 with
+the bypass MIMs of the X stage's sinks: the rows are
 right-aligned, and the DDCC fold-source row (two devices of 24 fingers,
 with their dummies) now sets the width of the cell, so most of it is empty.
 Compacting the rows belongs to the drawing of the macro.
@@ -282,12 +293,14 @@ margin, noise aim, input range, power-down and the bank's ends); the
 mismatch rows (f0 and offset over 8 samples) are written in each.
 signoff/ddccta.toml signs off the drawn DDCCTA.
 
-On this machine (8 cores) `.ci/run` took 14 min 49 s on a clean clone
-with an empty HOME in the run of 25 December 2026, of which about 7 min for
-the biquad configuration (faults included) and 7 min for the crossing
-configuration. It was not run restricted to two cores on this design; the
-last such run, on 24 December 2026 before the power-down benches and the
-input-range row were added, took 27 min 24 s.
+On this machine (8 cores) `.ci/run` took 40 min 19 s on a clean clone
+with an empty HOME in the run of 25 December 2026 after the loop-margin
+change, of which 24 min for the biquad configuration (16 min of rows,
+8 min of faults) and 15 min for the crossing configuration. That is over
+the 30 min that CI aims at. Before the change it took 14 min 49 s. The
+stability bench is the longest: its ten .ac runs of the double injection
+each start from a new operating point, and at ss_cold they took 7 min of
+its 12. It was not run restricted to two cores on this design.
 
 The noise, THD, stability, supply-rejection and offset decks find the
 corner's code themselves before their analysis. Each runs the tester's
@@ -300,6 +313,14 @@ single-point search beside it (row search_match holds the two within one
 code). Its mismatch samples take their code from the single-point search.
 The tester's phase target is kept in benches/tester_target.sp, which the
 trim bench reads too.
+
+The stability deck opens every loop of the filter with a 0 V source in
+series and a current source into the loop's driving side, each driven in
+turn, and benches/stability.py takes the loop gain from the two runs by
+double injection (T = (Tv Ti - 1) / (Tv + Ti + 2)), which keeps the
+loading of both sides. The X loop is opened between x and xs with y2 and
+y3 held at AC ground, and each follower at its sense pin in the whole
+filter. The drawn core's X-loop bench reads its margin the same way.
 
 The stock flow of the trim search, with its figures (run folder
 build/flow):
@@ -315,10 +336,10 @@ Longer runs are make targets whose output is recorded under doc/records:
 `make crossing` runs every block and whole-filter bench at the five
 crossings on the schematic, `make thd-mismatch` runs THD over 8
 fixed-seed mismatch samples at ss_cold, and `make input-range` finds the
-largest input for 1% lp THD at every corner and crossing by bisection. `make model-parameters` runs the
-model and noise benches at every corner and crossing, adds the model's
-temperature and noise runs in the same folders, and writes
-model/parameters. `make model-records` then writes the trim search
+largest input at 500 kHz for 1% lp THD at every corner and crossing by
+bisection. `make model-parameters` runs the model and noise benches at
+every corner and crossing, adds the model's temperature and noise runs in
+the same folders, and writes model/parameters. `make model-records` then writes the trim search
 replayed over all 128 codes, the f0 drift from -40 to 85 C term by term
 and the lp noise by source from those parameters.
 
