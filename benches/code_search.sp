@@ -6,18 +6,15 @@
 * to vbit6 and at the corner's supply and temperature.
 .include $ROOT/benches/tester_target.sp
 
-* corner temperature, read back by the search
-btemper temper 0 v = temper
+* corner supplies, read back by the search
+.csparam corner_vdd_param = {vdd}
+.csparam corner_vccd_param = {vccd}
 
 .control
 * corner conditions
-op
-let corner_vdd = v(vdd)
-let corner_vccd = v(vccd)
-let corner_temp = v(temper)
-set corner_vdd = $&corner_vdd
-set corner_vccd = $&corner_vccd
-set corner_temp = $&corner_temp
+set corner_vdd = $&corner_vdd_param
+set corner_vccd = $&corner_vccd_param
+set corner_temp = $temp
 
 * trim search at 27 C and 1.8 V, decided as the tester does
 * The target is read into a variable first, because a comparison with a

@@ -364,7 +364,7 @@ def main():
     write_deck(run, env, devices)
     (run / "margin_values.txt").unlink(missing_ok=True)
     try:
-        blocks.run_deck(run, "margin")
+        blocks.run_deck(run, "margin", env=dict(os.environ, ROOT=str(ROOT)))
     except blocks.BlockError as error:
         raise measure.MeasureError(str(error)) from None
     values, points = read_values(run / "margin_values.txt", devices)

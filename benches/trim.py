@@ -149,6 +149,11 @@ option temp={corner_temp}
 {supply_ends}
 alter vdd dc={corner_vdd}
 alter vccd dc={corner_vdd}
+op
+let lp_offset = 1e3 * (v(lp) - v(vin))
+let bp_offset = 1e3 * (v(bp) - v(vcm))
+let hp_offset = 1e3 * (v(hp) - v(vcm))
+echo "trim offsets $&lp_offset $&bp_offset $&hp_offset"
 ac dec 400 200k 13Meg
 let h = mag(v(bp)/v(vin))
 wrdata ac_corner.data h
@@ -342,7 +347,8 @@ def main():
         check_correlation(*echoed(log, "correlation", 4))
 
     write_ac_deck(run, env, tester_code)
-    search_code = searched_code(simulate(run, "trim"))
+    log = simulate(run, "trim")
+    search_code = searched_code(log)
     code = search_code if tester_code is None else tester_code
 
     figures = {}
@@ -368,6 +374,11 @@ def main():
     print(f"code_end_codes = {end_margin(code)}")
     print(f"bp phase at the trimmed peak: {peak_phase * 1e3:.1f} mrad, against "
           f"{-(target['follower_lag_rad'] + target['core_lag_rad']) * 1e3:.1f} mrad in the tester target")
+    # vin sits at vcm through the pad path, so every output should sit there too
+    lp_offset, bp_offset, hp_offset = echoed(log, "offsets", 3)
+    print(f"offset_mv = {lp_offset:.4f}")
+    print(f"bp_offset_mv = {bp_offset:.4f}")
+    print(f"hp_offset_mv = {hp_offset:.4f}")
     print(f"f0_trim_mhz = {figures['ac_trim'][0] / 1e6:.5f}")
     print(f"f0_mhz = {figures['ac_corner'][0] / 1e6:.5f}")
     print(f"q = {figures['ac_corner'][1]:.4f}")

@@ -24,6 +24,7 @@ DECK = """trim search on an RC lag
 .include {root}/tests/cases/search_target.sp
 .param vdd=1.62 vccd=1.62
 .temp -40
+{params}
 vdd  vdd  0 dc {{vdd}}
 vccd vccd 0 dc {{vccd}}
 btemper temper 0 v = temper
@@ -42,6 +43,11 @@ echo "after search $&supply $&core $&temperature"
 """
 
 
+def corner_params():
+    text = (ROOT / "benches" / "code_search.sp").read_text()
+    return "\n".join(line for line in text.splitlines() if line.startswith(".csparam"))
+
+
 def search_block():
     text = (ROOT / "benches" / "code_search.sp").read_text()
     start = text.index(FIRST)
@@ -57,8 +63,9 @@ def bits():
     return "\n".join(lines)
 
 
-def ngspice_search(tmp_path, search, target=True):
-    text = DECK.format(root=ROOT, resistor=RESISTOR, bits=bits(), search=search)
+def ngspice_search(tmp_path, search, target=True, params=None):
+    params = corner_params() if params is None else params
+    text = DECK.format(root=ROOT, resistor=RESISTOR, bits=bits(), search=search, params=params)
     if not target:
         text = text.replace(".include", "* no target", 1)
     (tmp_path / "search.sp").write_text(text)
@@ -108,3 +115,14 @@ def test_search_with_flag_inverted_walks_away(tmp_path):
 def test_missing_target_is_an_error(tmp_path):
     log = ngspice_search(tmp_path, search_block(), target=False)
     assert re.search(r"^\s*Error", log, re.M)
+
+
+def test_corner_supplies_come_from_the_deck_parameters():
+    assert ".csparam corner_vdd_param = {vdd}" in corner_params()
+    assert ".csparam corner_vccd_param = {vccd}" in corner_params()
+
+
+def test_missing_corner_parameter_is_an_error(tmp_path):
+    params = corner_params().replace("{vccd}", "{no_such_supply}")
+    log = ngspice_search(tmp_path, search_block(), params=params)
+    assert re.search(r"^\s*(Error|ERROR)", log, re.M) and "trimmed code" not in log

@@ -26,6 +26,18 @@ def test_echoed_missing_or_garbled_fails(log):
         trim.echoed(log, "code", 1)
 
 
+def test_offsets_read_in_order():
+    log = "trim offsets -12.5 0.75 3.25\ntrim finished\n"
+    assert trim.echoed(log, "offsets", 3) == [-12.5, 0.75, 3.25]
+
+
+@pytest.mark.parametrize("log", ["trim offsets -12.5 0.75\n", "trim offsets -12.5 nan? 3.25\n",
+                                 "trim finished\n"])
+def test_offsets_missing_or_garbled_fail(log):
+    with pytest.raises(SystemExit):
+        trim.echoed(log, "offsets", 3)
+
+
 def test_searched_code_known_answer():
     log = "op\ntrimmed code: 102, held at 1.98 V and 85 C\ntrim finished\n"
     assert trim.searched_code(log) == 102
@@ -65,6 +77,15 @@ def test_ac_deck_of_a_sample_keeps_the_searched_code(tmp_path):
     text = ac_deck(tmp_path, None)
     assert "ac_code0" not in text and "alter vbit" not in text and "ac_supply" not in text
     assert "benches/code_search.sp" in text
+
+
+def test_offsets_come_from_the_corner_with_the_code_held(tmp_path):
+    text = ac_deck(tmp_path, None)
+    corner = text.index("option temp=85")
+    operating_point = text.index("\nop\n", corner)
+    assert text.index("alter vdd dc=1.62", corner) < operating_point
+    assert operating_point < text.index('echo "trim offsets') < text.index("wrdata ac_corner.data h")
+    assert "1e3 * (v(lp) - v(vin))" in text
 
 
 def test_correlation_accepts_bp_at_unity():
