@@ -302,8 +302,8 @@ stability bench is the longest: its ten .ac runs of the double injection
 each start from a new operating point, and at ss_cold they took 7 min of
 its 12. It was not run restricted to two cores on this design.
 
-The noise, THD, stability, supply-rejection and offset decks find the
-corner's code themselves before their analysis. Each runs the tester's
+The noise, THD, stability and supply-rejection decks find the corner's
+code themselves before their analysis. Each runs the tester's
 successive-approximation search as single-point .ac runs at 27 C and 1.8 V,
 then restores the corner's supply and temperature and prints the code that
 it holds. The search is one .control block in benches/code_search.sp, which
@@ -311,14 +311,18 @@ each deck includes. The trim bench runs the tester's transient search with
 the logic under Icarus on the nominal part of each corner, and the
 single-point search beside it (row search_match holds the two within one
 code). Its mismatch samples take their code from the single-point search.
+At the corner, with the code held, the trim bench also prints the offsets
+of lp against vin and of bp and hp against vcm, which the offset rows read.
 The tester's phase target is kept in benches/tester_target.sp, which the
 trim bench reads too.
 
-The stability deck opens every loop of the filter with a 0 V source in
-series and a current source into the loop's driving side, each driven in
-turn, and benches/stability.py takes the loop gain from the two runs by
-double injection (T = (Tv Ti - 1) / (Tv + Ti + 2)), which keeps the
-loading of both sides. The X loop is opened between x and xs with y2 and
+The stability deck places the leaves as biquad.sp does, with a 0 V
+source in series and a current source into the driving side of every
+loop. With all of them at AC 0 the circuit is the whole filter, on which
+the search and a 50 mV step run. Each pair is then driven in turn, and
+benches/stability.py takes the loop gain from the two runs by double
+injection (T = (Tv Ti - 1) / (Tv + Ti + 2)), which keeps the loading of
+both sides. The X loop is opened between x and xs with y2 and
 y3 held at AC ground, and each follower at its sense pin in the whole
 filter. The drawn core's X-loop bench reads its margin the same way.
 
@@ -368,7 +372,7 @@ The files of the IP are listed in the following table.
 | benches/logic.py | logic bench: trim_search testbench on the model's flag tables |
 | benches/ | sign-off benches, the tester model and their measurement scripts |
 | benches/tester_target.sp | phase target of the tester's trim flag |
-| benches/code_search.sp | trim search of the noise, thd and stability decks |
+| benches/code_search.sp | trim search of the noise, thd, stability and supply-rejection decks |
 | benches/input_range.py | largest input for 1% lp THD by corner (`make input-range`) |
 | benches/blocks/ | block benches, run by tools/blocksim |
 | tools/ | corner headers and run folders for runs outside signoff (tools/rundeck.sh) |
