@@ -2,7 +2,6 @@ loop stability of the biquad
 * ----------------------------------------------------------------------
 * stability.sp -- loop gains by double injection, step
 * ----------------------------------------------------------------------
-.include $ROOT/ip/biquad.sp
 .include $ROOT/benches/code_pins.sp
 .include $ROOT/benches/code_search.sp
 
@@ -24,7 +23,7 @@ rvcm mid vcm 1k
 * The leaves are placed as in biquad.sp, with a 0 V source in series and
 * a current source into its driving side at each break, so that every
 * loop is closed at DC and keeps the loading of both sides. Each pair is
-* set to AC 1 in turn; with all of them at AC 0 the circuit is the whole
+* set to AC 1 in turn. With all of them at AC 0 the circuit is the whole
 * filter, on which the trim search and the step run. For the X loop, y2
 * and y3 are held at AC ground through 1 GH and 1 F, so that the filter's
 * own loops through z and o stay out of its gain; otherwise the holds are

@@ -182,7 +182,11 @@ bench of signoff/biquad.toml (corners) and of signoff/crossing.toml
 tekra-biquad design notes, Section 10. In both, the DDCCTA is simulated from its
 Magic extraction and the bias, cap_pair, followers, midrail and code
 buffers from their schematics. signoff labels these runs "on the
-schematic", because not every block is drawn. Only a run whose last line
+schematic", because not every block is drawn. The phase margins and
+offsets are taken from the clean-clone CI run of the same day, in which
+the stability deck places the filter once and the trim runs give the
+offsets (the offsets equal those of the earlier offset deck sample for
+sample). Only a run whose last line
 reads SIGNOFF PASS is signed off; both configurations end SIGNOFF OPEN,
 with the rows that miss (the 250 mV THD row at ss_cold, ff_cold and
 ss_hot_lowres, the noise aim at ss_hot, and the offset row by one sample
@@ -328,9 +332,9 @@ low). Their figures are given in the following table.
      - met
    * - X-loop phase margin in place (deg)
      - 55 min
-     - 66.7
+     - 66.6
      - 65.4
-     - 65.0
+     - 64.9
      - met
    * - bias settling after a 1 us or 100 us supply ramp, en high (us)
      - 20 max
@@ -541,7 +545,7 @@ Their figures are given in the following table.
      - 57.9
      - 70.6
      - 61.9
-     - 69.4
+     - 69.3
      - 61.9
      - met
    * - current from vdd and vccd with en low (uA), project

@@ -57,7 +57,11 @@ after the loop-margin change, with the DDCCTA simulated from its Magic
 extraction and
 the bias, cap_pair, followers, midrail and code buffers on the schematic.
 signoff labels these runs "on the schematic", because not every block is
-drawn; the run folders hold the extracted DDCCTA. The corners of the
+drawn; the run folders hold the extracted DDCCTA. The phase-margin and
+offset rows are taken from the clean-clone CI run of the same day, after
+the stability deck was put on one circuit and the offset rows were moved
+to the trim runs; the offsets there equal those of the earlier offset
+deck sample for sample. The corners of the
 specification are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and
 cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The code is
 found at 27 C and 1.8 V at each corner and then held. A mismatch sample
@@ -86,7 +90,7 @@ are given in the following table.
 | lp offset, vin at 0.9 V, 8 mismatch samples (mV), project | +/-10 | -12.6 to 1.2 | -10.5 to 1.9 | -14.7 to 0.8 | missed by one sample at each, pending |
 | smallest Vds - Vdsat on the gm path at 1.62 V, -40 and 85 C (mV), project | 50 | 57.3 | 58.8 | 55.3 | met |
 | worst follower phase margin, double injection (deg) | 55 | 68.3 | 68.4 | 64.9 | met |
-| X-loop phase margin, double injection (deg) | 55 | 66.7 | 65.4 | 65.0 | met |
+| X-loop phase margin, double injection (deg) | 55 | 66.6 | 65.4 | 64.9 | met |
 | bias settling after a 1 us or 100 us ramp, en high (us) | 20 | 0.95 | 1.23 | 0.79 | met |
 | current with en low, vdd and vccd (uA), project | 1 at tt, 10 | 0.0014 | 0.0004 | 0.0079 | met |
 | current with en low, vdd 1.98 V, vccd 0 or 1.62 V (uA), project | 10 | 0.0017 | 0.0007 | 0.0077 | met |
@@ -118,7 +122,7 @@ following table.
 | lp offset, 8 mismatch samples (mV), project | +/-10 | -10.4 to 2.1 | -12.1 to 0.6 | -13.7 to 1.8 | -13.3 to 1.5 | -13.3 to 1.7 | missed by one sample at each, pending |
 | smallest Vds - Vdsat on the gm path (mV), project | 50 | 53.8 | 58.8 | 55.3 | 58.8 | 53.8 | met |
 | worst follower phase margin, double injection (deg) | 55 | 58.3 | 72.5 | 64.8 | 70.3 | 62.8 | met |
-| X-loop phase margin, double injection (deg) | 55 | 57.9 | 70.6 | 61.9 | 69.4 | 61.9 | met |
+| X-loop phase margin, double injection (deg) | 55 | 57.9 | 70.6 | 61.9 | 69.3 | 61.9 | met |
 | current with en low (uA), project | 10 | 0.0004 | 0.0008 | 0.0068 | 0.0040 | 0.0040 | met |
 | current with en low, vdd 1.98 V, vccd 0 or 1.62 V (uA), project | 10 | 0.0007 | 0.0008 | 0.0077 | 0.0049 | 0.0049 | met |
 | first wake, en rising 5 us after the supply ramp, to lp within 1 mV of its value at 46 us (us), project | 10 | 1.64 | 2.07 | 1.89 | 2.28 | 1.59 | met |
@@ -293,14 +297,14 @@ margin, noise aim, input range, power-down and the bank's ends); the
 mismatch rows (f0 and offset over 8 samples) are written in each.
 signoff/ddccta.toml signs off the drawn DDCCTA.
 
-On this machine (8 cores) `.ci/run` took 40 min 19 s on a clean clone
-with an empty HOME in the run of 25 December 2026 after the loop-margin
-change, of which 24 min for the biquad configuration (16 min of rows,
-8 min of faults) and 15 min for the crossing configuration. That is over
-the 30 min that CI aims at. Before the change it took 14 min 49 s. The
-stability bench is the longest: its ten .ac runs of the double injection
-each start from a new operating point, and at ss_cold they took 7 min of
-its 12. It was not run restricted to two cores on this design.
+On this machine (8 cores) `.ci/run` took 16 min 43 s on a clean clone
+with an empty HOME in the run of 25 December 2026, of which 10 min for
+the biquad configuration (5 min of rows, 5 min of faults), 6 min for the
+crossing configuration and under a minute for the drawn core. The row
+simulations of the two whole-filter configurations added up to 84 min of
+processor time, half of it in the trim runs (each mismatch sample repeats
+the code search, ten operating points in all). CI was not run restricted
+to two cores; from those sums it would take about 50 min there.
 
 The noise, THD, stability and supply-rejection decks find the corner's
 code themselves before their analysis. Each runs the tester's
